@@ -1,0 +1,67 @@
+bagrbl split: bitline split at sense enable for complementary words
+.lib cornerMOSlv.lib mos_tt
+.include ../build/netlist/leaves.spice
+.include ../spice/control.sp
+.include ../spice/decoder.sp
+.include ../spice/column.sp
+.include ../spice/replica.sp
+.include ../spice/bagrbl.sp
+.include harness.sp
+.param vdd=1.2
+
+* the macro's supplies ramp up with PD held high; the bench logic is already up
+vvdd vdd 0 pwl(0 0 2n {vdd})
+vvdda vdda 0 pwl(0 0 2n {vdd})
+vvio vio 0 {vdd}
+
+.model pattern d_source(input_file="$ROOT/build/stim/split.vec")
+asrc [c_clk c_pd c_tm c_we c_t0 c_t1 c_a0 c_a1 c_a2 c_a3 c_d0 c_d1 c_d2 c_d3 c_d4 c_d5 c_d6 c_d7
++ c_d8 c_d9 c_d10 c_d11 c_d12 c_d13 c_d14 c_d15] pattern
+xb c_clk c_pd c_tm c_we c_t0 c_t1 c_a0 c_a1 c_a2 c_a3 c_d0 c_d1 c_d2 c_d3 c_d4 c_d5 c_d6 c_d7
++ c_d8 c_d9 c_d10 c_d11 c_d12 c_d13 c_d14 c_d15
++ clk pd tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda vio macro_bench
+
+.option method=gear reltol=2e-3
+.tran 200p 42n
+.save v(clk) v(xb.xm.se) v(xb.xm.xcol0.bl) v(xb.xm.xcol0.blb) v(xb.xm.xcol1.bl) v(xb.xm.xcol1.blb) v(xb.xm.xcol2.bl) v(xb.xm.xcol2.blb) v(xb.xm.xcol3.bl) v(xb.xm.xcol3.blb) v(xb.xm.xcol4.bl) v(xb.xm.xcol4.blb) v(xb.xm.xcol5.bl) v(xb.xm.xcol5.blb) v(xb.xm.xcol6.bl) v(xb.xm.xcol6.blb) v(xb.xm.xcol7.bl) v(xb.xm.xcol7.blb) v(xb.xm.xcol8.bl) v(xb.xm.xcol8.blb) v(xb.xm.xcol9.bl) v(xb.xm.xcol9.blb) v(xb.xm.xcol10.bl) v(xb.xm.xcol10.blb) v(xb.xm.xcol11.bl) v(xb.xm.xcol11.blb) v(xb.xm.xcol12.bl) v(xb.xm.xcol12.blb) v(xb.xm.xcol13.bl) v(xb.xm.xcol13.blb) v(xb.xm.xcol14.bl) v(xb.xm.xcol14.blb) v(xb.xm.xcol15.bl) v(xb.xm.xcol15.blb)
+
+.control
+run
+let se = v(xb.xm.se)
+let bl0 = v(xb.xm.xcol0.bl)
+let blb0 = v(xb.xm.xcol0.blb)
+let bl1 = v(xb.xm.xcol1.bl)
+let blb1 = v(xb.xm.xcol1.blb)
+let bl2 = v(xb.xm.xcol2.bl)
+let blb2 = v(xb.xm.xcol2.blb)
+let bl3 = v(xb.xm.xcol3.bl)
+let blb3 = v(xb.xm.xcol3.blb)
+let bl4 = v(xb.xm.xcol4.bl)
+let blb4 = v(xb.xm.xcol4.blb)
+let bl5 = v(xb.xm.xcol5.bl)
+let blb5 = v(xb.xm.xcol5.blb)
+let bl6 = v(xb.xm.xcol6.bl)
+let blb6 = v(xb.xm.xcol6.blb)
+let bl7 = v(xb.xm.xcol7.bl)
+let blb7 = v(xb.xm.xcol7.blb)
+let bl8 = v(xb.xm.xcol8.bl)
+let blb8 = v(xb.xm.xcol8.blb)
+let bl9 = v(xb.xm.xcol9.bl)
+let blb9 = v(xb.xm.xcol9.blb)
+let bl10 = v(xb.xm.xcol10.bl)
+let blb10 = v(xb.xm.xcol10.blb)
+let bl11 = v(xb.xm.xcol11.bl)
+let blb11 = v(xb.xm.xcol11.blb)
+let bl12 = v(xb.xm.xcol12.bl)
+let blb12 = v(xb.xm.xcol12.blb)
+let bl13 = v(xb.xm.xcol13.bl)
+let blb13 = v(xb.xm.xcol13.blb)
+let bl14 = v(xb.xm.xcol14.bl)
+let blb14 = v(xb.xm.xcol14.blb)
+let bl15 = v(xb.xm.xcol15.bl)
+let blb15 = v(xb.xm.xcol15.blb)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt clk se bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
+.endc
+.end

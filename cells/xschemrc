@@ -1,0 +1,6 @@
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+append XSCHEM_LIBRARY_PATH :$env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
+append XSCHEM_LIBRARY_PATH :[file normalize [file dirname [info script]]]
+set top_is_subckt 1
+set spiceprefix 1

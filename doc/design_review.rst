@@ -1,0 +1,136 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reading and arithmetic, and a second reading of the plan
+added five cases. Each finding is listed with its failing case, its severity, the fix adopted and the
+run or test that covers it. A finding whose part is not built yet names the pending entry that holds it.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In test mode RBL stopped just above the trip point, so the discharge time cancelled the trim load
+       and the four codes gave nearly the same frequency; the se buffer was outside the ring.
+     - serious
+     - The ring is closed from se at the far sense amplifier. The replica wordline rises again only when
+       a high-threshold detector reports RBL restored and the replica precharge is off, so RBL swings
+       between two fixed thresholds.
+     - ``benches/osc.sp``: loop period at each code and ``code_order_errors``
+   * - 2
+     - A read right after a write latched the old write data, because wen followed the access latch
+       before the data and write-enable registers had switched.
+     - serious
+     - A dummy register clocked with the input registers sets the access latch, which starts wen and
+       the wlen chain.
+     - ``benches/function.sp``: the first checkerboard read follows the last write to another word
+   * - 3
+     - At wake the reset ended before RBL was restored, so TRIP and se were high at release, and a clock
+       held high across sleep made an edge.
+     - serious
+     - Precharge stays on through the wake reset, which ends only when VDDP is good and TRIP is low.
+       The clock edge detector is armed only after the reset and while CLK is low. The sense-amplifier
+       latches are in the reset.
+     - ``benches/wake.sp`` with CLK held high across PD; the reads after wake in ``benches/function.sp``
+   * - 4
+     - PD or TM rising just after a write's wordline cut the write.
+     - serious
+     - PD and TM take effect only while the access latch is idle and no clock edge is pending.
+     - ``benches/function.sp``: PD rises 0.3 ns after the last write's clock edge
+   * - 5
+     - The array's standby leakage had no source and could exceed 1 uA.
+     - serious
+     - The cell's leakage was measured on the ff models before sizing (doc/failures.rst). At 331 to
+       466 nA for 256 cells the array source bias was not needed.
+     - ``benches/cell_leakage.sp``; ``benches/standby.sp``
+   * - 6
+     - CI time: the fit's grid alone needed about 400 CPU minutes.
+     - serious
+     - The fit runs a cut-down netlist with its codes stepped in one transient, four workers. The CPU
+       time of every bench is recorded in README.
+     - README, CPU table; the fit is pending (``fit``)
+   * - 7
+     - A flat 16-bit counter missed timing at 1.2 times 500 MHz.
+     - serious
+     - Registered carry every 4 bits; counter_margin_pct taken at code 0.
+     - pending (``counter``); ``benches/osc.sp`` prints the divided frequency at code 0
+   * - 8
+     - The access budget left out the register's clock to output and undercounted the output path.
+     - moderate
+     - Rebudgeted at 2.6 ns with the output latch, select and isolation merged into one gate.
+     - ``benches/read.sp`` at every corner
+   * - 9
+     - The split and energy budgets could not both hold.
+     - moderate
+     - The trip ends the wordline and se follows. Split budget 0.3 V and up, energy 1.9 pJ.
+     - ``benches/split.sp``, ``benches/energy.sp``
+   * - 10
+     - The trim procedure chose among four codes, but the fit predicted only the default code.
+     - moderate
+     - The fit predicts every code, each with its own leave-one-out error.
+     - pending (``fit``, ``trim``)
+   * - 11
+     - The tester reads the whole macro's standby current, not the array's.
+     - moderate
+     - The signature uses the whole macro's current; the standby row holds VDDA alone.
+     - ``benches/standby.sp`` prints both; the fit is pending (``fit``)
+   * - 12
+     - The counter wrapped silently for long windows and had no reset at first power-up.
+     - moderate
+     - PD is held high while VDD ramps, so the first wake reset initialises every latch; the counter
+       saturates with an overflow flag.
+     - every macro bench ramps VDD with PD high; the counter is pending (``counter``)
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - PD rising 0.3 ns after a write's clock edge, before the access latch is set, puts the macro to
+       sleep and loses the write.
+     - serious
+     - The clock edge detector raises REQ within a gate delay of the CLK pin and holds it until the
+       access latch is set, and the sleep and test-mode latches set only while both are low.
+     - ``benches/function.sp``: PD at 0.3 ns after the last write; a sweep of PD across the edge is
+       pending (``pd_race``)
+   * - 14
+     - The fit would take its training standby current from the cut-down netlist and meet a whole
+       macro's current on a real die.
+     - serious
+     - Rule for the fit: the standby current at each grid point comes from the whole macro, settled
+       with PD high; the cut-down netlist serves only the loop frequency and the split.
+     - pending (``fit``)
+   * - 15
+     - A wake or function run could release PD with VDDP still near VDD, so a real wake was never
+       exercised.
+     - serious
+     - An NMOS in the always-on block pulls VDDP to VSS while asleep. The function and wake figures
+       are void when VDDP is above 0.1 V as PD falls.
+     - ``py/bagrbl/measures.py`` (``VDDP_COLLAPSED_V``), tests in ``tests/test_measures.py``
+   * - 16
+     - A checkerboard cannot see aliased addresses or swapped data bits.
+     - serious
+     - The typical function run also writes word n as 1 << n to all 16 words and reads them back.
+     - ``benches/function.sp`` at 1.2 V
+   * - 17
+     - The trim code was chosen for the split at the tester's supply and temperature only.
+     - moderate
+     - Rule for the trim procedure: predict each code's smallest split over 1.08 to 1.32 V and 0 to
+       85 C from the signature and choose on that.
+     - pending (``trim``)

@@ -1,0 +1,188 @@
+"""Figures of the macro testbenches, computed from waveform tables and the pin schedule."""
+
+import numpy as np
+
+from .waves import VoidFigure
+
+LOW_FRACTION = 0.2
+HIGH_FRACTION = 0.8
+VDDP_COLLAPSED_V = 0.1
+
+
+def q_name(bit):
+    return f"q{bit}"
+
+
+def word_at(waves, time, vdd):
+    """Q as a word, and the bits that sit between the logic levels."""
+    word = 0
+    unknown = 0
+    for bit in range(16):
+        level = waves.at(q_name(bit), time)
+        if level >= HIGH_FRACTION * vdd:
+            word |= 1 << bit
+        elif level > LOW_FRACTION * vdd:
+            unknown |= 1 << bit
+    return word, unknown
+
+
+def bit_errors(word, unknown, expected):
+    return bin(((word ^ expected) | unknown) & 0xFFFF).count("1")
+
+
+def function_errors(waves, schedule, vdd, strobe_before_ns=0.25):
+    """Wrong or unknown Q bits: at the end of every read, through every write, and asleep."""
+    period = schedule.period_ns
+    if waves.end < (schedule.end_ns - 0.5) * 1e-9:
+        raise VoidFigure("the run ended before the schedule")
+    if not schedule.reads:
+        raise VoidFigure("the schedule has no read")
+
+    for _, fall in schedule.sleeps:
+        collapsed = waves.at("vddp", fall * 1e-9)
+        if collapsed > VDDP_COLLAPSED_V:
+            raise VoidFigure(f"VDDP was {collapsed:.3f} V when PD fell at {fall} ns")
+
+    def asleep(time_ns):
+        return any(rise <= time_ns <= fall for rise, fall in schedule.sleeps)
+
+    errors = 0
+    for access in schedule.reads + schedule.writes:
+        strobe_ns = access.clk_ns + period - strobe_before_ns
+        expected = access.expected
+        if asleep(strobe_ns):
+            if access in schedule.reads:
+                raise VoidFigure(f"the read at {access.clk_ns} ns is strobed while asleep")
+            expected = 0
+        word, unknown = word_at(waves, strobe_ns * 1e-9, vdd)
+        errors += bit_errors(word, unknown, expected)
+    for rise, fall in schedule.sleeps:
+        word, unknown = word_at(waves, (fall - 1.0) * 1e-9, vdd)
+        errors += bit_errors(word, unknown, 0)
+    return errors
+
+
+def function_errors_reads_only(waves, schedule, vdd, strobe_before_ns=0.25):
+    """Wrong or unknown Q bits at the end of every read."""
+    errors = 0
+    for access in schedule.reads:
+        word, unknown = word_at(waves, (access.clk_ns + schedule.period_ns - strobe_before_ns) * 1e-9, vdd)
+        errors += bit_errors(word, unknown, access.expected)
+    return errors
+
+
+def access_time(waves, schedule, vdd):
+    """Worst delay from the CLK pin to the last Q bit reaching half supply, over reads that toggle every bit."""
+    worst = None
+    level = vdd / 2
+    period = schedule.period_ns * 1e-9
+    previous = 0
+    for access in schedule.reads:
+        if previous ^ access.expected != 0xFFFF:
+            previous = access.expected
+            continue
+        start = waves.crossing("clk", level, (access.clk_ns - 0.5) * 1e-9, (access.clk_ns + 0.5) * 1e-9)
+        if start is None:
+            raise VoidFigure(f"no CLK edge near {access.clk_ns} ns")
+        last = start
+        for bit in range(16):
+            rising = bool((access.expected >> bit) & 1)
+            crossed = waves.crossing(q_name(bit), level, start, start + period, rising=rising)
+            if crossed is None:
+                raise VoidFigure(f"Q{bit} did not switch after the read at {access.clk_ns} ns")
+            last = max(last, crossed)
+        word, unknown = word_at(waves, start + period - 0.25e-9, vdd)
+        if bit_errors(word, unknown, access.expected):
+            raise VoidFigure(f"wrong data after the read at {access.clk_ns} ns")
+        delay = (last - start) * 1e9
+        worst = delay if worst is None else max(worst, delay)
+        previous = access.expected
+    if worst is None:
+        raise VoidFigure("no read toggled every bit")
+    return worst
+
+
+def bitline_split(waves, schedule, vdd, columns=16):
+    """Smallest split of the word's bitlines when SE reaches half supply, signed so a wrong side is negative."""
+    smallest = None
+    for access in schedule.reads:
+        fired = waves.crossing("se", vdd / 2, access.clk_ns * 1e-9, (access.clk_ns + schedule.period_ns) * 1e-9)
+        if fired is None:
+            raise VoidFigure(f"SE did not fire for the read at {access.clk_ns} ns")
+        for column in range(columns):
+            high = waves.at(f"bl{column}", fired)
+            low = waves.at(f"blb{column}", fired)
+            split = high - low if (access.expected >> column) & 1 else low - high
+            smallest = split if smallest is None else min(smallest, split)
+    if smallest is None:
+        raise VoidFigure("no read in the schedule")
+    return smallest * 1e3
+
+
+def wake_time(waves, release_ns, expected, vdd, end_ns):
+    """From PD falling to Q holding the expected word for good."""
+    release = waves.crossing("pd", vdd / 2, (release_ns - 1.0) * 1e-9, (release_ns + 1.0) * 1e-9, rising=False)
+    if release is None:
+        raise VoidFigure("PD did not fall")
+    collapsed = waves.at("vddp", release)
+    if collapsed > VDDP_COLLAPSED_V:
+        raise VoidFigure(f"VDDP was {collapsed:.3f} V when PD fell")
+    time = waves.time
+    mask = (time >= release) & (time <= end_ns * 1e-9)
+    if not np.any(mask):
+        raise VoidFigure("nothing simulated after PD fell")
+    good = np.ones(mask.sum(), dtype=bool)
+    for bit in range(16):
+        signal = waves[q_name(bit)][mask]
+        if (expected >> bit) & 1:
+            good &= signal >= HIGH_FRACTION * vdd
+        else:
+            good &= signal <= LOW_FRACTION * vdd
+    if not good[-1]:
+        raise VoidFigure("Q never held the expected word")
+    failing = np.nonzero(~good)[0]
+    if len(failing) == 0:
+        raise VoidFigure("Q held the word before the macro could have read it")
+    first_good = time[mask][failing[-1] + 1]
+    return (first_good - release) * 1e9
+
+
+def mean_current(waves, name, start, stop):
+    time = waves.time
+    if start < time[0] or stop > waves.end or stop <= start:
+        raise VoidFigure(f"window {start:.3g} to {stop:.3g} s is not simulated")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.trapezoid(np.interp(grid, time, waves[name]), grid) / (stop - start))
+
+
+def settled_current(waves, name, window, tolerance=0.02):
+    """Mean current over the last window, void unless the window before it agrees within tolerance."""
+    end = waves.end
+    last = mean_current(waves, name, end - window, end)
+    before = mean_current(waves, name, end - 2 * window, end - window)
+    if abs(last - before) > tolerance * max(abs(last), abs(before)):
+        raise VoidFigure(f"{name} has not settled: {before:.4g} then {last:.4g} A")
+    return last
+
+
+def energy(waves, supplies, start, stop):
+    """Energy drawn from each (current vector, voltage) pair between start and stop, in joules."""
+    total = 0.0
+    for current, voltage in supplies:
+        total += mean_current(waves, current, start, stop) * voltage * (stop - start)
+    return total
+
+
+def periods(waves, name, level, start, stop):
+    """Rising crossings of level between start and stop, and the mean period between them."""
+    edges = []
+    after = start
+    while True:
+        crossed = waves.crossing(name, level, after, stop)
+        if crossed is None:
+            break
+        edges.append(crossed)
+        after = crossed
+    if len(edges) < 3:
+        raise VoidFigure(f"{name} made fewer than three edges between {start:.3g} and {stop:.3g} s")
+    return edges, float(np.mean(np.diff(edges)))

@@ -1,0 +1,125 @@
+"""Post-processing of the macro testbenches: reads waves.txt in the run folder and prints the figures."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from bagrbl import measures, programs  # noqa: E402
+from bagrbl.waves import VoidFigure, Waves  # noqa: E402
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise VoidFigure("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def pick(waves, candidates):
+    """The schedule whose length matches the simulated time."""
+    for schedule in candidates:
+        if abs(waves.end * 1e9 - schedule.end_ns) < 1.5:
+            return schedule
+    raise VoidFigure(f"no schedule ends at {waves.end * 1e9:.1f} ns")
+
+
+
+def ends_with(waves, schedule):
+    if abs(waves.end * 1e9 - schedule.end_ns) >= 1.5:
+        raise VoidFigure(f"the run ends at {waves.end * 1e9:.1f} ns, its schedule at {schedule.end_ns:.1f} ns")
+    return schedule
+
+
+def function(waves, vdd):
+    schedule = pick(waves, [programs.function(False), programs.function(True)])
+    return {"errors": measures.function_errors(waves, schedule, vdd)}
+
+
+def read(waves, vdd):
+    return {"access_ns": measures.access_time(waves, ends_with(waves, programs.read()), vdd)}
+
+
+def split(waves, vdd):
+    return {"split_mv": measures.bitline_split(waves, ends_with(waves, programs.split()), vdd)}
+
+
+def energy(waves, vdd):
+    schedule = ends_with(waves, programs.energy())
+    half = schedule.period_ns / 2
+    start = (schedule.reads[0].clk_ns - half) * 1e-9
+    stop = (schedule.reads[-1].clk_ns + half) * 1e-9
+    if measures.function_errors_reads_only(waves, schedule, vdd):
+        raise VoidFigure("a read of the energy bench returned wrong data")
+    joules = measures.energy(waves, [("ivdd", vdd), ("ivdda", vdd)], start, stop)
+    return {"read_pj": joules / len(schedule.reads) * 1e12}
+
+
+def wake(waves, vdd):
+    schedule = ends_with(waves, programs.wake())
+    return {"wake_ns": measures.wake_time(waves, schedule.release_ns, programs.WAKE_WORD, vdd, schedule.end_ns)}
+
+
+def standby(waves, vdd):
+    schedule = ends_with(waves, programs.standby())
+    rise, fall = schedule.sleeps[0]
+    errors = measures.function_errors(waves, schedule, vdd)
+    figures = {"retention_errors": errors}
+    if errors:
+        raise VoidFigure(f"{errors} bits lost over the power-down")
+    window = (fall - rise) * 1e-9 / 10
+    asleep = fall * 1e-9 - 1e-9
+    figures["array_na"] = measures.settled_current(waves.until(asleep), "ivdda", window) * 1e9
+    figures["macro_na"] = measures.settled_current(waves.until(asleep), "ivdd", window) * 1e9 + figures["array_na"]
+    return figures
+
+
+def osc(waves, vdd):
+    schedule = ends_with(waves, programs.osc())
+    tm = schedule.tm_ns * 1e-9
+    entry = waves.crossing("tm", vdd / 2, tm - 1e-9, tm + 2e-9)
+    if entry is None:
+        raise VoidFigure("TM did not rise")
+    code0_end = schedule.windows[0][2] * 1e-9
+    edges, divided = measures.periods(waves, "div", vdd / 2, entry, code0_end)
+    figures = {"start_ns": (edges[1] - entry) * 1e9, "div_mhz_code0": 1e-6 / divided}
+    loop = []
+    for code, begin, end in schedule.windows:
+        settle = begin + min(4.0, (end - begin) / 3)
+        _, period = measures.periods(waves, "rwl", vdd / 2, settle * 1e-9, end * 1e-9)
+        loop.append(period)
+        figures[f"period_ns_code{code}"] = period * 1e9
+    figures["code_order_errors"] = sum(1 for a, b in zip(loop, loop[1:]) if b <= a)
+    return figures
+
+
+BENCHES = {
+    "function": function,
+    "read": read,
+    "split": split,
+    "energy": energy,
+    "wake": wake,
+    "standby": standby,
+    "osc": osc,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        waves = Waves.read(folder / "waves.txt")
+        figures = BENCHES[argv[1]](waves, supply())
+    except (VoidFigure, OSError) as error:
+        print(f"void: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

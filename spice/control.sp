@@ -1,0 +1,57 @@
+
+.subckt control CLK A0 A1 A2 A3 WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ RST RST_N TMODE TRIP RWL
++ AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
++ BUSY REQ WLEN PRE_N WEN RD VDDP VSS
+
+* clock edge and buffer
+xedge CLK RST TMODE clki REQ VDDP VSS ctl_edge
+xclkbuf clkb clki VDDP VSS sg13g2_buf_4
+* register clock spine past 22 flops, about 150 um
+cclkb clkb VSS 30f
+
+* input registers
+xra0 AR0 clkb A0 RST_N VDDP VSS sg13g2_dfrbpq_1
+xra1 AR1 clkb A1 RST_N VDDP VSS sg13g2_dfrbpq_1
+xra2 AR2 clkb A2 RST_N VDDP VSS sg13g2_dfrbpq_1
+xra3 AR3 clkb A3 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrwe wer clkb WE RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd0 DR0 clkb D0 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd1 DR1 clkb D1 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd2 DR2 clkb D2 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd3 DR3 clkb D3 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd4 DR4 clkb D4 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd5 DR5 clkb D5 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd6 DR6 clkb D6 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd7 DR7 clkb D7 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd8 DR8 clkb D8 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd9 DR9 clkb D9 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd10 DR10 clkb D10 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd11 DR11 clkb D11 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd12 DR12 clkb D12 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd13 DR13 clkb D13 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd14 DR14 clkb D14 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd15 DR15 clkb D15 RST_N VDDP VSS sg13g2_dfrbpq_1
+
+* dummy register and access latch
+* the dummy flop sits with the input registers, so BUSY cannot rise before they have switched
+xtie one VDDP VSS sg13g2_tiehi
+xrgo go clkb one gorst_n VDDP VSS sg13g2_dfrbpq_1
+xacc go done RST BUSY gorst_n VDDP VSS access_latch
+xwdly TRIP wer done VDDP VSS ctl_wdly
+
+* wordline enable
+xwlen BUSY WLEN VDDP VSS ctl_wlen
+* wlen runs to the low predecoder and the replica row, about 60 um
+cwlen WLEN VSS 12f
+
+* precharge off from BUSY until the replica wordline is low again
+xtmn tmode_n TMODE VDDP VSS sg13g2_inv_1
+xpre pre_raw RWL tmode_n BUSY VDDP VSS sg13g2_a21o_1
+xprebuf PRE_N pre_raw VDDP VSS sg13g2_buf_8
+
+* write enable and read select
+xwen wen_raw BUSY wer VDDP VSS sg13g2_and2_1
+xwenbuf WEN wen_raw VDDP VSS sg13g2_buf_8
+xrd RD wer VDDP VSS sg13g2_inv_1
+.ends control
