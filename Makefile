@@ -22,9 +22,9 @@ $(VENV)/.done:
 
 netlists: build/netlist/leaves.spice
 
-stim: build/stim/function.vec
+stim: build/stim/function_pins.sp
 
-build/stim/function.vec: py/make_stim.py $(wildcard py/bagrbl/*.py)
+build/stim/function_pins.sp: py/make_stim.py $(wildcard py/bagrbl/*.py)
 	python3 py/make_stim.py build/stim
 
 # xschem wants a writable home and exits 1 at random when many start at once

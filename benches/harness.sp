@@ -96,17 +96,12 @@ xl14 n_q14 q14 vio vss sg13g2_inv_2
 xl15 n_q15 q15 vio vss sg13g2_inv_2
 .ends pin_loads
 
-* the macro between its pin drivers and loads, fed by a d_source pattern
+* the macro between its pin drivers and loads
 .subckt macro_bench
-+ c_clk c_pd c_tm c_we c_t0 c_t1 c_a0 c_a1 c_a2 c_a3 c_d0 c_d1 c_d2 c_d3 c_d4 c_d5 c_d6 c_d7
-+ c_d8 c_d9 c_d10 c_d11 c_d12 c_d13 c_d14 c_d15
++ s_clk s_pd s_tm s_we s_trim0 s_trim1 s_a0 s_a1 s_a2 s_a3
++ s_d0 s_d1 s_d2 s_d3 s_d4 s_d5 s_d6 s_d7 s_d8 s_d9 s_d10 s_d11 s_d12 s_d13 s_d14 s_d15
 + clk pd tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda vio
-.model edges dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p)
-abridge [c_clk c_pd c_tm c_we c_t0 c_t1 c_a0 c_a1 c_a2 c_a3 c_d0 c_d1 c_d2 c_d3 c_d4 c_d5 c_d6 c_d7
-+ c_d8 c_d9 c_d10 c_d11 c_d12 c_d13 c_d14 c_d15]
-+ [s_clk s_pd s_tm s_we s_t0 s_t1 s_a0 s_a1 s_a2 s_a3 s_d0 s_d1 s_d2 s_d3 s_d4 s_d5 s_d6 s_d7
-+ s_d8 s_d9 s_d10 s_d11 s_d12 s_d13 s_d14 s_d15] edges
-xdrv s_clk s_pd s_tm s_we s_t0 s_t1 s_a0 s_a1 s_a2 s_a3
+xdrv s_clk s_pd s_tm s_we s_trim0 s_trim1 s_a0 s_a1 s_a2 s_a3
 + s_d0 s_d1 s_d2 s_d3 s_d4 s_d5 s_d6 s_d7 s_d8 s_d9 s_d10 s_d11 s_d12 s_d13 s_d14 s_d15
 + clk pd tm we trim0 trim1 a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vio 0 pin_drivers
 xm clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we pd trim0 trim1 tm

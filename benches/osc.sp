@@ -7,22 +7,21 @@ bagrbl osc: test-mode loop at every trim code
 .include ../spice/replica.sp
 .include ../spice/bagrbl.sp
 .include harness.sp
+.include ../build/stim/osc_init.sp
+.include ../build/stim/osc_pins.sp
 .param vdd=1.2
 
-* the macro's supplies ramp up with PD held high; the bench logic is already up
-vvdd vdd 0 pwl(0 0 2n {vdd})
-vvdda vdda 0 pwl(0 0 2n {vdd})
-vvio vio 0 {vdd}
+* the array is powered with fixed content; the other supplies ramp up with PD held high
+vvdd vdd 0 pwl(0 0 1n {0.1*vdd} 3n {0.9*vdd} 4n {vdd})
+vvdda vdda 0 {vdd}
+vvio vio 0 pwl(0 0 1n {0.1*vdd} 3n {0.9*vdd} 4n {vdd})
 
-.model pattern d_source(input_file="$ROOT/build/stim/osc.vec")
-asrc [c_clk c_pd c_tm c_we c_t0 c_t1 c_a0 c_a1 c_a2 c_a3 c_d0 c_d1 c_d2 c_d3 c_d4 c_d5 c_d6 c_d7
-+ c_d8 c_d9 c_d10 c_d11 c_d12 c_d13 c_d14 c_d15] pattern
-xb c_clk c_pd c_tm c_we c_t0 c_t1 c_a0 c_a1 c_a2 c_a3 c_d0 c_d1 c_d2 c_d3 c_d4 c_d5 c_d6 c_d7
-+ c_d8 c_d9 c_d10 c_d11 c_d12 c_d13 c_d14 c_d15
+xb s_clk s_pd s_tm s_we s_trim0 s_trim1 s_a0 s_a1 s_a2 s_a3
++ s_d0 s_d1 s_d2 s_d3 s_d4 s_d5 s_d6 s_d7 s_d8 s_d9 s_d10 s_d11 s_d12 s_d13 s_d14 s_d15
 + clk pd tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda vio macro_bench
 
 .option method=gear reltol=2e-3
-.tran 200p 83n
+.tran 50p 79n
 .save v(clk) v(tm) v(xb.xm.div) v(xb.xm.rwl)
 
 .control

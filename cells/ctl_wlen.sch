@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {wlen rises after a copy of the high predecoder and row nand, and falls with BUSY at once} 0 -620 0 0 0.25 0.25 {}
+T {wlen rises after a copy of the high predecoder and row nand; it falls on DONE directly, ahead of the access latch, to cut the bitline swing} 0 -620 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -520 0 0 {name=p1 lab=BUSY}
-C {opin.sym} 0 -500 0 0 {name=p2 lab=WLEN}
-C {iopin.sym} 0 -480 0 0 {name=p3 lab=VDDP}
-C {iopin.sym} 0 -460 0 0 {name=p4 lab=VSS}
+C {ipin.sym} 0 -500 0 0 {name=p5 lab=DONE}
+C {opin.sym} 0 -480 0 0 {name=p2 lab=WLEN}
+C {iopin.sym} 0 -460 0 0 {name=p3 lab=VDDP}
+C {iopin.sym} 0 -440 0 0 {name=p4 lab=VSS}
 T {predecoder nand2 copy} 180 -480 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 200 -300 0 0 {name=MP1 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l1 lab=VDDP}
@@ -62,7 +63,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l37 lab=m4}
 C {lab_pin.sym} 780 0 0 0 {name=l38 lab=m3}
 C {lab_pin.sym} 820 30 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l40 lab=VSS}
-T {and of BUSY and its delayed copy} 980 -480 0 0 0.2 0.2 {}
+T {nand3 of BUSY, its delayed copy and not DONE} 980 -480 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1000 -300 0 0 {name=MP5 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l41 lab=VDDP}
 C {lab_pin.sym} 980 -300 0 0 {name=l42 lab=BUSY}
@@ -81,8 +82,29 @@ C {lab_pin.sym} 1020 0 0 0 {name=l52 lab=VSS}
 C {sym/nfet.sym} 1000 100 0 0 {name=MN8 w=0.8u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l53 lab=s3}
 C {lab_pin.sym} 980 100 0 0 {name=l54 lab=m4}
-C {lab_pin.sym} 1020 130 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 1020 130 0 0 {name=l55 lab=s4}
 C {lab_pin.sym} 1020 100 0 0 {name=l56 lab=VSS}
+C {sym/nfet.sym} 1000 200 0 0 {name=MN10 w=0.8u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 0 {name=l65 lab=s4}
+C {lab_pin.sym} 980 200 0 0 {name=l66 lab=done_n}
+C {lab_pin.sym} 1020 230 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 1020 200 0 0 {name=l68 lab=VSS}
+C {sym/pfet.sym} 1200 -200 0 0 {name=MP8 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -230 0 0 {name=l69 lab=VDDP}
+C {lab_pin.sym} 1180 -200 0 0 {name=l70 lab=done_n}
+C {lab_pin.sym} 1220 -170 0 0 {name=l71 lab=wlen_n}
+C {lab_pin.sym} 1220 -200 0 0 {name=l72 lab=VDDP}
+T {done inverter} 780 180 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 800 300 0 0 {name=MP9 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l73 lab=VDDP}
+C {lab_pin.sym} 780 300 0 0 {name=l74 lab=DONE}
+C {lab_pin.sym} 820 330 0 0 {name=l75 lab=done_n}
+C {lab_pin.sym} 820 300 0 0 {name=l76 lab=VDDP}
+C {sym/nfet.sym} 800 450 0 0 {name=MN11 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 420 0 0 {name=l77 lab=done_n}
+C {lab_pin.sym} 780 450 0 0 {name=l78 lab=DONE}
+C {lab_pin.sym} 820 480 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 820 450 0 0 {name=l80 lab=VSS}
 T {output stage drives four predecoder gates, the replica mux and about 20 fF of wire} 1380 -480 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1400 -300 0 0 {name=MP7 w=2u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 0 {name=l57 lab=VDDP}

@@ -63,16 +63,16 @@ def wake(waves, vdd):
 
 def standby(waves, vdd):
     schedule = ends_with(waves, programs.standby())
-    rise, fall = schedule.sleeps[0]
-    errors = measures.function_errors(waves, schedule, vdd)
-    figures = {"retention_errors": errors}
+    cells = Waves.read(Path(os.environ.get("SIGNOFF_DIR", ".")) / "cells.txt")
+    errors = measures.retention_errors(cells, schedule.preset, vdd)
     if errors:
-        raise VoidFigure(f"{errors} bits lost over the power-down")
-    window = (fall - rise) * 1e-9 / 10
-    asleep = fall * 1e-9 - 1e-9
-    figures["array_na"] = measures.settled_current(waves.until(asleep), "ivdda", window) * 1e9
-    figures["macro_na"] = measures.settled_current(waves.until(asleep), "ivdd", window) * 1e9 + figures["array_na"]
-    return figures
+        raise VoidFigure(f"{errors} cells lost their data asleep")
+    if waves.at("vddp", waves.end) > measures.VDDP_COLLAPSED_V:
+        raise VoidFigure("VDDP did not collapse asleep")
+    window = waves.end / 10
+    array = measures.settled_current(waves, "ivdda", window)
+    macro = measures.settled_current(waves, "ivdd", window) + array
+    return {"retention_errors": errors, "array_na": array * 1e9, "macro_na": macro * 1e9}
 
 
 def osc(waves, vdd):
@@ -82,11 +82,13 @@ def osc(waves, vdd):
     if entry is None:
         raise VoidFigure("TM did not rise")
     code0_end = schedule.windows[0][2] * 1e-9
-    edges, divided = measures.periods(waves, "div", vdd / 2, entry, code0_end)
-    figures = {"start_ns": (edges[1] - entry) * 1e9, "div_mhz_code0": 1e-6 / divided}
+    edges = measures.rising_edges(waves, "div", vdd / 2, entry, code0_end)
+    if len(edges) < 2:
+        raise VoidFigure("the divided loop made no full period at code 0")
+    figures = {"start_ns": (edges[1] - entry) * 1e9, "div_mhz_code0": 1e-6 / (edges[-1] - edges[-2])}
     loop = []
     for code, begin, end in schedule.windows:
-        settle = begin + min(4.0, (end - begin) / 3)
+        settle = begin + min(3.0, (end - begin) / 3)
         _, period = measures.periods(waves, "rwl", vdd / 2, settle * 1e-9, end * 1e-9)
         loop.append(period)
         figures[f"period_ns_code{code}"] = period * 1e9

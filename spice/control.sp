@@ -10,28 +10,29 @@ xclkbuf clkb clki VDDP VSS sg13g2_buf_4
 * register clock spine past 22 flops, about 150 um
 cclkb clkb VSS 30f
 
-* input registers
+* input registers; the data registers clock only on writes, through a latch-based clock gate
+xicg clkd clkb WE VDDP VSS sg13g2_lgcp_1
 xra0 AR0 clkb A0 RST_N VDDP VSS sg13g2_dfrbpq_1
 xra1 AR1 clkb A1 RST_N VDDP VSS sg13g2_dfrbpq_1
 xra2 AR2 clkb A2 RST_N VDDP VSS sg13g2_dfrbpq_1
 xra3 AR3 clkb A3 RST_N VDDP VSS sg13g2_dfrbpq_1
 xrwe wer clkb WE RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd0 DR0 clkb D0 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd1 DR1 clkb D1 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd2 DR2 clkb D2 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd3 DR3 clkb D3 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd4 DR4 clkb D4 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd5 DR5 clkb D5 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd6 DR6 clkb D6 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd7 DR7 clkb D7 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd8 DR8 clkb D8 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd9 DR9 clkb D9 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd10 DR10 clkb D10 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd11 DR11 clkb D11 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd12 DR12 clkb D12 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd13 DR13 clkb D13 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd14 DR14 clkb D14 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd15 DR15 clkb D15 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd0 DR0 clkd D0 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd1 DR1 clkd D1 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd2 DR2 clkd D2 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd3 DR3 clkd D3 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd4 DR4 clkd D4 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd5 DR5 clkd D5 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd6 DR6 clkd D6 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd7 DR7 clkd D7 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd8 DR8 clkd D8 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd9 DR9 clkd D9 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd10 DR10 clkd D10 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd11 DR11 clkd D11 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd12 DR12 clkd D12 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd13 DR13 clkd D13 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd14 DR14 clkd D14 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd15 DR15 clkd D15 RST_N VDDP VSS sg13g2_dfrbpq_1
 
 * dummy register and access latch
 * the dummy flop sits with the input registers, so BUSY cannot rise before they have switched
@@ -41,7 +42,7 @@ xacc go done RST BUSY gorst_n VDDP VSS access_latch
 xwdly TRIP wer done VDDP VSS ctl_wdly
 
 * wordline enable
-xwlen BUSY WLEN VDDP VSS ctl_wlen
+xwlen BUSY done WLEN VDDP VSS ctl_wlen
 * wlen runs to the low predecoder and the replica row, about 60 um
 cwlen WLEN VSS 12f
 

@@ -197,3 +197,39 @@ def test_periods_known_answer():
     assert period == pytest.approx(4e-9, rel=0.01)
     with pytest.raises(VoidFigure):
         measures.periods(waves, "div", VDD / 2, 1e-9, 6e-9)
+
+
+def test_access_time_takes_the_slowest_bit_in_either_order():
+    schedule = toggle_program()
+    for slow_bit in (0, 15):
+        waves = q_waves(schedule, delay_ns=1.0)
+        time = waves.time
+        edges = []
+        for access in schedule.reads:
+            edges.append(((access.clk_ns + 1.7) * 1e-9, VDD * ((access.expected >> slow_bit) & 1)))
+        column = waves.names.index(f"q{slow_bit}")
+        table = waves.table.copy()
+        table[:, column] = ramp(time, edges)
+        slowed = Waves(waves.names, table)
+        assert measures.access_time(slowed, schedule, VDD) == pytest.approx(1.7, abs=0.06)
+
+
+def cell_table(words, flip=None):
+    names = ["time"] + [f"c{column}_{row}" for column in range(16) for row in range(16)]
+    row_values = []
+    for column in range(16):
+        for row in range(16):
+            one = (words.get(row, 0) >> column) & 1
+            if flip == (column, row):
+                one ^= 1
+            row_values.append(VDD * one)
+    table = np.array([[0.0] + row_values, [1e-6] + row_values])
+    return Waves(names, table)
+
+
+def test_retention_known_answer_and_one_lost_cell():
+    words = {row: (0x5555 if row % 2 == 0 else 0xAAAA) for row in range(16)}
+    assert measures.retention_errors(cell_table(words), words, VDD) == 0
+    assert measures.retention_errors(cell_table(words, flip=(3, 7)), words, VDD) == 1
+    with pytest.raises(VoidFigure):
+        measures.retention_errors(cell_table(words), {}, VDD)

@@ -147,6 +147,20 @@ def wake_time(waves, release_ns, expected, vdd, end_ns):
     return (first_good - release) * 1e9
 
 
+def retention_errors(cells, words, vdd):
+    """Cells at the end of the run whose storage node is not at the level of their preset word."""
+    errors = 0
+    for row, word in words.items():
+        for column in range(16):
+            level = cells.at(f"c{column}_{row}", cells.end)
+            one = (word >> column) & 1
+            if (one and level < HIGH_FRACTION * vdd) or (not one and level > LOW_FRACTION * vdd):
+                errors += 1
+    if not words:
+        raise VoidFigure("no preset words to check")
+    return errors
+
+
 def mean_current(waves, name, start, stop):
     time = waves.time
     if start < time[0] or stop > waves.end or stop <= start:
@@ -173,16 +187,21 @@ def energy(waves, supplies, start, stop):
     return total
 
 
-def periods(waves, name, level, start, stop):
-    """Rising crossings of level between start and stop, and the mean period between them."""
+def rising_edges(waves, name, level, start, stop):
+    """Every rising crossing of level between start and stop."""
     edges = []
     after = start
     while True:
         crossed = waves.crossing(name, level, after, stop)
         if crossed is None:
-            break
+            return edges
         edges.append(crossed)
         after = crossed
+
+
+def periods(waves, name, level, start, stop):
+    """Rising crossings of level between start and stop, and the mean period between them."""
+    edges = rising_edges(waves, name, level, start, stop)
     if len(edges) < 3:
         raise VoidFigure(f"{name} made fewer than three edges between {start:.3g} and {stop:.3g} s")
     return edges, float(np.mean(np.diff(edges)))

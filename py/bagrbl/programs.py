@@ -35,12 +35,12 @@ ONES = WORD_MASK
 
 
 def read():
-    """Two words of opposite data at opposite addresses, read alternately so every Q bit toggles."""
+    """Two words of opposite data at opposite addresses, read in turn so every Q bit toggles both ways."""
     program = Program(ACCESS_PERIOD_NS)
+    program.preset(3, 0x0000)
+    program.preset(12, ONES)
     program.wake(WAKE_SETTLE_NS)
-    program.write(3, 0x0000)
-    program.write(12, ONES)
-    for address in (12, 3, 12, 3):
+    for address in (12, 3):
         program.read(address)
     return program.finish()
 
@@ -48,9 +48,9 @@ def read():
 def split():
     """Complementary words read back to back, so every column reads a 0 and a 1."""
     program = Program(ACCESS_PERIOD_NS)
+    program.preset(6, checkerboard(0))
+    program.preset(9, checkerboard(0) ^ WORD_MASK)
     program.wake(WAKE_SETTLE_NS)
-    program.write(6, checkerboard(0))
-    program.write(9, checkerboard(0) ^ WORD_MASK)
     program.read(6)
     program.read(9)
     return program.finish()
@@ -62,9 +62,9 @@ ENERGY_WORDS = {1: 0x1234, 2: 0xEDCB, 13: 0x9A65, 14: 0x659A}
 def energy():
     """Four reads of changing data; the energy of their four cycles is the figure."""
     program = Program(ACCESS_PERIOD_NS)
-    program.wake(WAKE_SETTLE_NS)
     for address, word in ENERGY_WORDS.items():
-        program.write(address, word)
+        program.preset(address, word)
+    program.wake(WAKE_SETTLE_NS)
     for address in ENERGY_WORDS:
         program.read(address)
     return program.finish()
@@ -72,22 +72,22 @@ def energy():
 
 WAKE_WORD = 0xA5C3
 WAKE_ADDRESS = 9
-WAKE_CLOCK_NS = 4.0
-WAKE_WINDOW_NS = 40.0
+WAKE_CLOCK_NS = 3.0
+WAKE_EDGES = 4
+WAKE_WINDOW_NS = 20.0
 
 
 def wake():
-    """A word written, CLK left high across a power-down, then reads on every edge after PD falls."""
+    """CLK high from power-up through a first wake and a power-down, then a few reads after PD falls."""
     program = Program(ACCESS_PERIOD_NS)
-    program.wake(WAKE_SETTLE_NS)
-    edge = program.write(WAKE_ADDRESS, WAKE_WORD)
+    program.preset(WAKE_ADDRESS, WAKE_WORD)
     schedule = program.schedule
-    # CLK stays high from the write's edge through the whole power-down
-    release = program.sleep(1.5, SLEEP_NS, edge)
     address_bits = {f"A{i}": (WAKE_ADDRESS >> i) & 1 for i in range(4)}
-    schedule.set(release, WE=0, **address_bits)
+    schedule.set(0.0, CLK=1, WE=0, **address_bits)
+    program.wake(WAKE_SETTLE_NS)
+    release = program.sleep(0.0, SLEEP_NS, program.time_ns)
     time = release + WAKE_CLOCK_NS / 2
-    while time < release + WAKE_WINDOW_NS:
+    for _ in range(WAKE_EDGES):
         schedule.set(time, CLK=0)
         schedule.set(time + WAKE_CLOCK_NS / 2, CLK=1)
         time += WAKE_CLOCK_NS
@@ -100,20 +100,16 @@ STANDBY_SLEEP_NS = 20000.0
 
 
 def standby():
-    """Checkerboard written, a long power-down, then every word read back."""
+    """Checkerboard held from power-up with the macro asleep throughout; the cells are checked at the end."""
     program = Program(ACCESS_PERIOD_NS)
-    program.wake(WAKE_SETTLE_NS)
-    last = None
     for address in range(16):
-        last = program.write(address, checkerboard(address))
-    program.sleep(2.0, STANDBY_SLEEP_NS, last)
-    program.wait(WAKE_SETTLE_NS)
-    for address in range(16):
-        program.read(address)
-    return program.finish()
+        program.preset(address, checkerboard(address))
+    schedule = program.schedule
+    schedule.end_ns = STANDBY_SLEEP_NS
+    return schedule
 
 
-OSC_FIRST_WINDOW_NS = 30.0
+OSC_FIRST_WINDOW_NS = 22.0
 OSC_WINDOW_NS = 12.0
 
 

@@ -1,4 +1,4 @@
-"""Pin stimulus for the macro testbenches, written as ngspice d_source vector files."""
+"""Pin stimulus for the macro testbenches, written as ngspice PWL sources."""
 
 from dataclasses import dataclass, field
 
@@ -22,26 +22,48 @@ class Schedule:
     reads: list = field(default_factory=list)
     writes: list = field(default_factory=list)
     sleeps: list = field(default_factory=list)
+    preset: dict = field(default_factory=dict)
     end_ns: float = 0.0
 
     def set(self, time_ns, **levels):
         self.events.append((time_ns, levels))
 
-    def vector_file(self):
+    def levels(self):
+        """Each pin's changes as (time in ns, level), starting at time 0."""
         state = {pin: 0 for pin in PINS}
         state["PD"] = 1
-        rows = {}
+        changes = {pin: [(0.0, state[pin])] for pin in PINS}
         for time_ns, levels in sorted(self.events, key=lambda event: event[0]):
-            state.update(levels)
-            rows[round(time_ns, 6)] = dict(state)
-        lines = ["* " + " ".join(PINS)]
-        if 0.0 not in rows:
-            first = {pin: 0 for pin in PINS}
-            first["PD"] = 1
-            rows[0.0] = first
-        for time_ns in sorted(rows):
-            values = " ".join(f"{rows[time_ns][pin]}s" for pin in PINS)
-            lines.append(f"{time_ns * 1e-9:.6e} {values}")
+            for pin, level in levels.items():
+                if level == state[pin]:
+                    continue
+                if time_ns <= 0.0:
+                    changes[pin] = [(0.0, level)]
+                else:
+                    changes[pin].append((time_ns, level))
+                state[pin] = level
+        return changes
+
+    def pwl_sources(self, edge_ns=0.08, prefix="s_"):
+        """One PWL source a pin, with linear edges of edge_ns between 0 and the parameter vdd."""
+        lines = []
+        for pin, changes in self.levels().items():
+            def value(level):
+                return "{vdd}" if level else "0"
+            points = [f"0 {value(changes[0][1])}"]
+            last = 0.0
+            for (_, old), (time_ns, new) in zip(changes, changes[1:]):
+                if time_ns < last + edge_ns:
+                    raise ValueError(f"{pin} changes again within an edge at {time_ns} ns")
+                points.append(f"{time_ns:.4f}n {value(old)}")
+                points.append(f"{time_ns + edge_ns:.4f}n {value(new)}")
+                last = time_ns + edge_ns
+            name = pin.lower()
+            if len(points) == 1:
+                lines.append(f"v{prefix}{name} {prefix}{name} 0 {value(changes[0][1])}")
+                continue
+            body = "\n+ ".join(" ".join(points[i:i + 6]) for i in range(0, len(points), 6))
+            lines.append(f"v{prefix}{name} {prefix}{name} 0 pwl(\n+ {body})")
         return "\n".join(lines) + "\n"
 
 
@@ -52,7 +74,7 @@ def checkerboard(address):
 class Program:
     """Builds a schedule cycle by cycle; inputs change at the falling clock edge before their rising edge."""
 
-    def __init__(self, period_ns=5.0, start_ns=2.0, trim=2):
+    def __init__(self, period_ns=5.0, start_ns=6.0, trim=2):
         self.schedule = Schedule(period_ns)
         self.time_ns = start_ns
         self.memory = {}
@@ -62,6 +84,11 @@ class Program:
     @property
     def period(self):
         return self.schedule.period_ns
+
+    def preset(self, address, word):
+        """A word the array holds from power-up, set by the bench's initial conditions."""
+        self.memory[address] = word & WORD_MASK
+        self.schedule.preset[address] = word & WORD_MASK
 
     def wait(self, duration_ns):
         self.time_ns += duration_ns
