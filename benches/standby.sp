@@ -20,8 +20,29 @@ xb s_clk s_pd s_tm s_we s_trim0 s_trim1 s_a0 s_a1 s_a2 s_a3
 + s_d0 s_d1 s_d2 s_d3 s_d4 s_d5 s_d6 s_d7 s_d8 s_d9 s_d10 s_d11 s_d12 s_d13 s_d14 s_d15
 + clk pd tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda vio macro_bench
 
+* breakpoints every 50 ps through power-up, so the solver keeps small steps there and takes large ones asleep
+vgrid tgrid 0 pwl(
++ 0.00n 0 0.05n 1m 0.10n 0 0.15n 1m 0.20n 0 0.25n 1m 0.30n 0 0.35n 1m 0.40n 0 0.45n 1m
++ 0.50n 0 0.55n 1m 0.60n 0 0.65n 1m 0.70n 0 0.75n 1m 0.80n 0 0.85n 1m 0.90n 0 0.95n 1m
++ 1.00n 0 1.05n 1m 1.10n 0 1.15n 1m 1.20n 0 1.25n 1m 1.30n 0 1.35n 1m 1.40n 0 1.45n 1m
++ 1.50n 0 1.55n 1m 1.60n 0 1.65n 1m 1.70n 0 1.75n 1m 1.80n 0 1.85n 1m 1.90n 0 1.95n 1m
++ 2.00n 0 2.05n 1m 2.10n 0 2.15n 1m 2.20n 0 2.25n 1m 2.30n 0 2.35n 1m 2.40n 0 2.45n 1m
++ 2.50n 0 2.55n 1m 2.60n 0 2.65n 1m 2.70n 0 2.75n 1m 2.80n 0 2.85n 1m 2.90n 0 2.95n 1m
++ 3.00n 0 3.05n 1m 3.10n 0 3.15n 1m 3.20n 0 3.25n 1m 3.30n 0 3.35n 1m 3.40n 0 3.45n 1m
++ 3.50n 0 3.55n 1m 3.60n 0 3.65n 1m 3.70n 0 3.75n 1m 3.80n 0 3.85n 1m 3.90n 0 3.95n 1m
++ 4.00n 0 4.05n 1m 4.10n 0 4.15n 1m 4.20n 0 4.25n 1m 4.30n 0 4.35n 1m 4.40n 0 4.45n 1m
++ 4.50n 0 4.55n 1m 4.60n 0 4.65n 1m 4.70n 0 4.75n 1m 4.80n 0 4.85n 1m 4.90n 0 4.95n 1m
++ 5.00n 0 5.05n 1m 5.10n 0 5.15n 1m 5.20n 0 5.25n 1m 5.30n 0 5.35n 1m 5.40n 0 5.45n 1m
++ 5.50n 0 5.55n 1m 5.60n 0 5.65n 1m 5.70n 0 5.75n 1m 5.80n 0 5.85n 1m 5.90n 0 5.95n 1m
++ 6.00n 0 6.05n 1m 6.10n 0 6.15n 1m 6.20n 0 6.25n 1m 6.30n 0 6.35n 1m 6.40n 0 6.45n 1m
++ 6.50n 0 6.55n 1m 6.60n 0 6.65n 1m 6.70n 0 6.75n 1m 6.80n 0 6.85n 1m 6.90n 0 6.95n 1m
++ 7.00n 0 7.05n 1m 7.10n 0 7.15n 1m 7.20n 0 7.25n 1m 7.30n 0 7.35n 1m 7.40n 0 7.45n 1m
++ 7.50n 0 7.55n 1m 7.60n 0 7.65n 1m 7.70n 0 7.75n 1m 7.80n 0 7.85n 1m 7.90n 0 7.95n 1m
++ 8.00n 0)
+rgrid tgrid 0 1meg
+
 .option method=gear reltol=2e-3
-.tran 1n 20000n 0 20n
+.tran 1n 20000n 0 20n uic
 .save i(vvdda) i(vvdd) v(xb.xm.vddp)
 .save v(xb.xm.xcol0.x0.q) v(xb.xm.xcol0.x1.q) v(xb.xm.xcol0.x2.q) v(xb.xm.xcol0.x3.q) v(xb.xm.xcol0.x4.q) v(xb.xm.xcol0.x5.q) v(xb.xm.xcol0.x6.q) v(xb.xm.xcol0.x7.q) v(xb.xm.xcol0.x8.q) v(xb.xm.xcol0.x9.q) v(xb.xm.xcol0.x10.q) v(xb.xm.xcol0.x11.q) v(xb.xm.xcol0.x12.q) v(xb.xm.xcol0.x13.q) v(xb.xm.xcol0.x14.q) v(xb.xm.xcol0.x15.q) v(xb.xm.xcol1.x0.q) v(xb.xm.xcol1.x1.q) v(xb.xm.xcol1.x2.q) v(xb.xm.xcol1.x3.q) v(xb.xm.xcol1.x4.q) v(xb.xm.xcol1.x5.q) v(xb.xm.xcol1.x6.q) v(xb.xm.xcol1.x7.q) v(xb.xm.xcol1.x8.q) v(xb.xm.xcol1.x9.q) v(xb.xm.xcol1.x10.q) v(xb.xm.xcol1.x11.q) v(xb.xm.xcol1.x12.q) v(xb.xm.xcol1.x13.q) v(xb.xm.xcol1.x14.q) v(xb.xm.xcol1.x15.q) v(xb.xm.xcol2.x0.q) v(xb.xm.xcol2.x1.q) v(xb.xm.xcol2.x2.q) v(xb.xm.xcol2.x3.q) v(xb.xm.xcol2.x4.q) v(xb.xm.xcol2.x5.q) v(xb.xm.xcol2.x6.q) v(xb.xm.xcol2.x7.q) v(xb.xm.xcol2.x8.q) v(xb.xm.xcol2.x9.q) v(xb.xm.xcol2.x10.q) v(xb.xm.xcol2.x11.q) v(xb.xm.xcol2.x12.q) v(xb.xm.xcol2.x13.q) v(xb.xm.xcol2.x14.q) v(xb.xm.xcol2.x15.q) v(xb.xm.xcol3.x0.q) v(xb.xm.xcol3.x1.q) v(xb.xm.xcol3.x2.q) v(xb.xm.xcol3.x3.q) v(xb.xm.xcol3.x4.q) v(xb.xm.xcol3.x5.q) v(xb.xm.xcol3.x6.q) v(xb.xm.xcol3.x7.q) v(xb.xm.xcol3.x8.q) v(xb.xm.xcol3.x9.q) v(xb.xm.xcol3.x10.q) v(xb.xm.xcol3.x11.q) v(xb.xm.xcol3.x12.q) v(xb.xm.xcol3.x13.q) v(xb.xm.xcol3.x14.q) v(xb.xm.xcol3.x15.q) v(xb.xm.xcol4.x0.q) v(xb.xm.xcol4.x1.q) v(xb.xm.xcol4.x2.q) v(xb.xm.xcol4.x3.q) v(xb.xm.xcol4.x4.q) v(xb.xm.xcol4.x5.q) v(xb.xm.xcol4.x6.q) v(xb.xm.xcol4.x7.q) v(xb.xm.xcol4.x8.q) v(xb.xm.xcol4.x9.q) v(xb.xm.xcol4.x10.q) v(xb.xm.xcol4.x11.q) v(xb.xm.xcol4.x12.q) v(xb.xm.xcol4.x13.q) v(xb.xm.xcol4.x14.q) v(xb.xm.xcol4.x15.q) v(xb.xm.xcol5.x0.q) v(xb.xm.xcol5.x1.q) v(xb.xm.xcol5.x2.q) v(xb.xm.xcol5.x3.q) v(xb.xm.xcol5.x4.q) v(xb.xm.xcol5.x5.q) v(xb.xm.xcol5.x6.q) v(xb.xm.xcol5.x7.q) v(xb.xm.xcol5.x8.q) v(xb.xm.xcol5.x9.q) v(xb.xm.xcol5.x10.q) v(xb.xm.xcol5.x11.q) v(xb.xm.xcol5.x12.q) v(xb.xm.xcol5.x13.q) v(xb.xm.xcol5.x14.q) v(xb.xm.xcol5.x15.q) v(xb.xm.xcol6.x0.q) v(xb.xm.xcol6.x1.q) v(xb.xm.xcol6.x2.q) v(xb.xm.xcol6.x3.q) v(xb.xm.xcol6.x4.q) v(xb.xm.xcol6.x5.q) v(xb.xm.xcol6.x6.q) v(xb.xm.xcol6.x7.q) v(xb.xm.xcol6.x8.q) v(xb.xm.xcol6.x9.q) v(xb.xm.xcol6.x10.q) v(xb.xm.xcol6.x11.q) v(xb.xm.xcol6.x12.q) v(xb.xm.xcol6.x13.q) v(xb.xm.xcol6.x14.q) v(xb.xm.xcol6.x15.q) v(xb.xm.xcol7.x0.q) v(xb.xm.xcol7.x1.q) v(xb.xm.xcol7.x2.q) v(xb.xm.xcol7.x3.q) v(xb.xm.xcol7.x4.q) v(xb.xm.xcol7.x5.q) v(xb.xm.xcol7.x6.q) v(xb.xm.xcol7.x7.q) v(xb.xm.xcol7.x8.q) v(xb.xm.xcol7.x9.q) v(xb.xm.xcol7.x10.q) v(xb.xm.xcol7.x11.q) v(xb.xm.xcol7.x12.q) v(xb.xm.xcol7.x13.q) v(xb.xm.xcol7.x14.q) v(xb.xm.xcol7.x15.q) v(xb.xm.xcol8.x0.q) v(xb.xm.xcol8.x1.q) v(xb.xm.xcol8.x2.q) v(xb.xm.xcol8.x3.q) v(xb.xm.xcol8.x4.q) v(xb.xm.xcol8.x5.q) v(xb.xm.xcol8.x6.q) v(xb.xm.xcol8.x7.q) v(xb.xm.xcol8.x8.q) v(xb.xm.xcol8.x9.q) v(xb.xm.xcol8.x10.q) v(xb.xm.xcol8.x11.q) v(xb.xm.xcol8.x12.q) v(xb.xm.xcol8.x13.q) v(xb.xm.xcol8.x14.q) v(xb.xm.xcol8.x15.q) v(xb.xm.xcol9.x0.q) v(xb.xm.xcol9.x1.q) v(xb.xm.xcol9.x2.q) v(xb.xm.xcol9.x3.q) v(xb.xm.xcol9.x4.q) v(xb.xm.xcol9.x5.q) v(xb.xm.xcol9.x6.q) v(xb.xm.xcol9.x7.q) v(xb.xm.xcol9.x8.q) v(xb.xm.xcol9.x9.q) v(xb.xm.xcol9.x10.q) v(xb.xm.xcol9.x11.q) v(xb.xm.xcol9.x12.q) v(xb.xm.xcol9.x13.q) v(xb.xm.xcol9.x14.q) v(xb.xm.xcol9.x15.q) v(xb.xm.xcol10.x0.q) v(xb.xm.xcol10.x1.q) v(xb.xm.xcol10.x2.q) v(xb.xm.xcol10.x3.q) v(xb.xm.xcol10.x4.q) v(xb.xm.xcol10.x5.q) v(xb.xm.xcol10.x6.q) v(xb.xm.xcol10.x7.q) v(xb.xm.xcol10.x8.q) v(xb.xm.xcol10.x9.q) v(xb.xm.xcol10.x10.q) v(xb.xm.xcol10.x11.q) v(xb.xm.xcol10.x12.q) v(xb.xm.xcol10.x13.q) v(xb.xm.xcol10.x14.q) v(xb.xm.xcol10.x15.q) v(xb.xm.xcol11.x0.q) v(xb.xm.xcol11.x1.q) v(xb.xm.xcol11.x2.q) v(xb.xm.xcol11.x3.q) v(xb.xm.xcol11.x4.q) v(xb.xm.xcol11.x5.q) v(xb.xm.xcol11.x6.q) v(xb.xm.xcol11.x7.q) v(xb.xm.xcol11.x8.q) v(xb.xm.xcol11.x9.q) v(xb.xm.xcol11.x10.q) v(xb.xm.xcol11.x11.q) v(xb.xm.xcol11.x12.q) v(xb.xm.xcol11.x13.q) v(xb.xm.xcol11.x14.q) v(xb.xm.xcol11.x15.q) v(xb.xm.xcol12.x0.q) v(xb.xm.xcol12.x1.q) v(xb.xm.xcol12.x2.q) v(xb.xm.xcol12.x3.q) v(xb.xm.xcol12.x4.q) v(xb.xm.xcol12.x5.q) v(xb.xm.xcol12.x6.q) v(xb.xm.xcol12.x7.q) v(xb.xm.xcol12.x8.q) v(xb.xm.xcol12.x9.q) v(xb.xm.xcol12.x10.q) v(xb.xm.xcol12.x11.q) v(xb.xm.xcol12.x12.q) v(xb.xm.xcol12.x13.q) v(xb.xm.xcol12.x14.q) v(xb.xm.xcol12.x15.q) v(xb.xm.xcol13.x0.q) v(xb.xm.xcol13.x1.q) v(xb.xm.xcol13.x2.q) v(xb.xm.xcol13.x3.q) v(xb.xm.xcol13.x4.q) v(xb.xm.xcol13.x5.q) v(xb.xm.xcol13.x6.q) v(xb.xm.xcol13.x7.q) v(xb.xm.xcol13.x8.q) v(xb.xm.xcol13.x9.q) v(xb.xm.xcol13.x10.q) v(xb.xm.xcol13.x11.q) v(xb.xm.xcol13.x12.q) v(xb.xm.xcol13.x13.q) v(xb.xm.xcol13.x14.q) v(xb.xm.xcol13.x15.q) v(xb.xm.xcol14.x0.q) v(xb.xm.xcol14.x1.q) v(xb.xm.xcol14.x2.q) v(xb.xm.xcol14.x3.q) v(xb.xm.xcol14.x4.q) v(xb.xm.xcol14.x5.q) v(xb.xm.xcol14.x6.q) v(xb.xm.xcol14.x7.q) v(xb.xm.xcol14.x8.q) v(xb.xm.xcol14.x9.q) v(xb.xm.xcol14.x10.q) v(xb.xm.xcol14.x11.q) v(xb.xm.xcol14.x12.q) v(xb.xm.xcol14.x13.q) v(xb.xm.xcol14.x14.q) v(xb.xm.xcol14.x15.q) v(xb.xm.xcol15.x0.q) v(xb.xm.xcol15.x1.q) v(xb.xm.xcol15.x2.q) v(xb.xm.xcol15.x3.q) v(xb.xm.xcol15.x4.q) v(xb.xm.xcol15.x5.q) v(xb.xm.xcol15.x6.q) v(xb.xm.xcol15.x7.q) v(xb.xm.xcol15.x8.q) v(xb.xm.xcol15.x9.q) v(xb.xm.xcol15.x10.q) v(xb.xm.xcol15.x11.q) v(xb.xm.xcol15.x12.q) v(xb.xm.xcol15.x13.q) v(xb.xm.xcol15.x14.q) v(xb.xm.xcol15.x15.q)
 

@@ -16,9 +16,9 @@ T {reads not ready while the detector is off} 1460 840 0 0 0.2 0.2 {}
 T {ready when vddp is good and trip is low} 1200 1100 0 0 0.2 0.2 {}
 T {reset latch, set by sleep, cleared by ready} 680 1360 0 0 0.2 0.2 {}
 T {latch feedback and rst_n predriver} 680 1620 0 0 0.2 0.2 {}
-T {100 fF of reset pins} 1200 1620 0 0 0.2 0.2 {}
-T {100 fF of reset pins} 160 1880 0 0 0.2 0.2 {}
-T {17 clamp gates and wire, about 60 fF} 680 1880 0 0 0.2 0.2 {}
+T {100 fF of reset pins in about 0.3 ns; a sharper release edge only adds supply noise} 1200 1620 0 0 0.2 0.2 {}
+T {100 fF of reset pins in about 0.3 ns} 160 1880 0 0 0.2 0.2 {}
+T {17 clamp gates and wire, about 60 fF, released in about 0.3 ns} 680 1880 0 0 0.2 0.2 {}
 T {test mode latch, set by tm when idle and out of reset} 1200 1880 0 0 0.2 0.2 {}
 T {qen is and of sleep_n, reset_n and tmode_n} 680 2400 0 0 0.2 0.2 {}
 T {16 output gates, about 40 fF} 680 2660 0 0 0.2 0.2 {}
@@ -236,32 +236,32 @@ C {lab_pin.sym} 1000 1530 0 0 {name=l157 lab=reset}
 C {lab_pin.sym} 960 1560 0 0 {name=l158 lab=reset_n}
 C {lab_pin.sym} 1000 1590 0 0 {name=l159 lab=VDD}
 C {lab_pin.sym} 1000 1560 0 0 {name=l160 lab=VDD}
-C {sym/nfet.sym} 1240 1560 0 0 {name=MN19 w=2u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 1240 1560 0 0 {name=MN19 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 1530 0 0 {name=l161 lab=RST}
 C {lab_pin.sym} 1220 1560 0 0 {name=l162 lab=reset_n}
 C {lab_pin.sym} 1260 1590 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 1260 1560 0 0 {name=l164 lab=VSS}
-C {sym/pfet.sym} 1500 1560 0 0 {name=MP21 w=4u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 1500 1560 0 0 {name=MP21 w=2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1530 0 0 {name=l165 lab=RST}
 C {lab_pin.sym} 1480 1560 0 0 {name=l166 lab=reset_n}
 C {lab_pin.sym} 1520 1590 0 0 {name=l167 lab=VDD}
 C {lab_pin.sym} 1520 1560 0 0 {name=l168 lab=VDD}
-C {sym/nfet.sym} 200 1820 0 0 {name=MN20 w=2u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 200 1820 0 0 {name=MN20 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1790 0 0 {name=l169 lab=RST_N}
 C {lab_pin.sym} 180 1820 0 0 {name=l170 lab=reset}
 C {lab_pin.sym} 220 1850 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 220 1820 0 0 {name=l172 lab=VSS}
-C {sym/pfet.sym} 460 1820 0 0 {name=MP22 w=4u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 460 1820 0 0 {name=MP22 w=2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 1790 0 0 {name=l173 lab=RST_N}
 C {lab_pin.sym} 440 1820 0 0 {name=l174 lab=reset}
 C {lab_pin.sym} 480 1850 0 0 {name=l175 lab=VDD}
 C {lab_pin.sym} 480 1820 0 0 {name=l176 lab=VDD}
-C {sym/nfet.sym} 720 1820 0 0 {name=MN21 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 720 1820 0 0 {name=MN21 w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1790 0 0 {name=l177 lab=CLAMP}
 C {lab_pin.sym} 700 1820 0 0 {name=l178 lab=reset_n}
 C {lab_pin.sym} 740 1850 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 740 1820 0 0 {name=l180 lab=VSS}
-C {sym/pfet.sym} 980 1820 0 0 {name=MP23 w=2.4u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 980 1820 0 0 {name=MP23 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 1790 0 0 {name=l181 lab=CLAMP}
 C {lab_pin.sym} 960 1820 0 0 {name=l182 lab=reset_n}
 C {lab_pin.sym} 1000 1850 0 0 {name=l183 lab=VDD}

@@ -89,7 +89,7 @@ def osc(waves, vdd):
     loop = []
     for code, begin, end in schedule.windows:
         settle = begin + min(3.0, (end - begin) / 3)
-        _, period = measures.periods(waves, "rwl", vdd / 2, settle * 1e-9, end * 1e-9)
+        _, period = measures.periods(waves, "rwl", vdd / 2, settle * 1e-9, (end - 0.5) * 1e-9)
         loop.append(period)
         figures[f"period_ns_code{code}"] = period * 1e9
     figures["code_order_errors"] = sum(1 for a, b in zip(loop, loop[1:]) if b <= a)

@@ -3,8 +3,8 @@
 from .stim import Program, WORD_MASK, checkerboard
 
 FUNCTION_PERIOD_NS = 5.0
-WAKE_SETTLE_NS = 15.0
-SLEEP_NS = 60.0
+WAKE_SETTLE_NS = 10.0
+SLEEP_NS = 30.0
 
 
 def function(walking_one):
