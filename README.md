@@ -45,7 +45,31 @@ hand-written SPICE in `spice/`, and the testbenches are plain ngspice decks in `
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (leaf cells netlisted from xschem, SPICE levels above them,
+estimated wire loads), not from an extracted layout, and was made by one `signoff run signoff/bagrbl.toml`
+of commit 25abcb4 on a clean clone, except where a row says otherwise. No layout has been drawn yet.
+
+| Row | Limit | Figure | Worst case | Status |
+|---|---|---|---|---|
+| access_time (read.access_ns, 1.08 V, 0 and 85 C) | at most 4.5 ns | 3.03 ns | ss, 0 C | met on the schematic; the row asks for the extracted core, which is not drawn |
+| access_time_stretch | at most 3.0 ns | 3.03 ns | ss, 0 C | missed (stretch, gates nothing) |
+| split (split.split_mv, 10 fixed-seed samples a corner) | at least 80 mV | 322 mV | sf, sample 10 | met |
+| wake_up (wake.wake_ns, 1.08 V, 0 and 85 C) | at most 30 ns | 9.06 ns | ss, 0 C | met |
+| standby (standby.array_na, ff, 1.32 V, 85 C) | at most 1000 nA | 424 nA | ff | met; the whole macro draws 2.71 uA asleep, mostly header leakage |
+| standby_stretch | at most 500 nA | 424 nA | ff | met (stretch) |
+| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.69 pJ | tt | met |
+| function_typical (function.errors, tt, 1.2 V, 25 C) | 0 | 0 | tt | met, with the walking one |
+| function_corners (function.errors, 1.08 and 1.32 V, 0 and 85 C) | 0 | 0 in 7 of 20 runs | tt at all four, ss at 1.08 V 0 and 85 C and 1.32 V 0 C | the other 13 runs had not finished when this table was written |
+| loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 13.7 ns | ss, 1.08 V, 0 C | from `signoff sim ... osc --corner ss` of an earlier working state; the sign-off run had not reached osc when this table was written |
+| counter_clock (osc.counter_margin_pct) | at least 0% | none | | pending: the counter is not built |
+| signature_fit, model_agreement, logic_*, flow_* | | none | | pending: the fit, the model, the counter logic and its flow are not built |
+
+Test-mode loop at tt and 1.08 V, from `signoff sim signoff/bagrbl.toml osc --corner tt` of an earlier working state
+(schematic): the loop period is 2.31, 2.39, 2.49 and 2.59 ns at codes 0 to 3, start-up 10.7 ns, and the
+divided frequency at code 0 108 MHz. At ss, 1.08 V, 0 C the same bench gave 2.95, 3.08, 3.22 and 3.35 ns and
+a start-up of 13.7 ns.
+
+What is not met or not built stands in `signoff/pending`, with its reason.
 
 ## Running it
 
@@ -66,7 +90,21 @@ specification remain on `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
 ## Simulation time
 
-CPU_TABLE
+Each macro testbench run is single-threaded. Minutes of one run, taken from the run folders of the same
+sign-off run (eight runs in parallel on an eight-core machine, so each is somewhat slower than alone):
+
+| Bench | Runs in sign-off | Minutes a run | Note |
+|---|---|---|---|
+| read | 10 | 1.3 to 1.8 | two reads of preset words after a wake |
+| split | 50 | 1.2 to 1.6 | two reads of preset complementary words |
+| wake | 10 | 2.0 to 2.2 | |
+| standby | 1 | 1.7 | 20 us asleep from power-up |
+| energy | 1 | 1.8 | four reads of preset words |
+| function | 21 | 17.6 to 21.2 | 64 accesses and a power-down; 96 accesses at 1.2 V |
+| osc | 12 | not yet recorded | the ring runs through the whole run |
+
+In all, CI needs about 600 CPU minutes, about 85 minutes on eight cores (an estimate from the runs above; the one whole run on a clean clone had not finished when this was written). This is over the 30-minute aim: the function bench, run at 21 corners, dominates, because every
+access of the whole macro is simulated with the kit's PSP models at steps of 20 to 50 ps.
 
 ## Repository
 
