@@ -65,3 +65,10 @@ Write wordline far longer than needed
 
 At 1.08 V the write-end delay (four inverters of 0.6 um length) kept the wordline on for 1.2 ns after the
 trip, 1.75 ns in all, which lengthened every write cycle. The stages now have 0.3 um channels.
+
+Loop period void at ss
+----------------------
+
+In the sign-off run of commit 25abcb4 the osc figures at ss, 1.08 V were void: the 12 ns windows of codes 1
+to 3, less 3 ns of settling, held fewer than three replica wordline edges at a loop period of about 3.1 ns.
+The windows are now 16 ns. This change was not simulated before the session ended.

@@ -110,7 +110,7 @@ def standby():
 
 
 OSC_FIRST_WINDOW_NS = 22.0
-OSC_WINDOW_NS = 12.0
+OSC_WINDOW_NS = 16.0
 
 
 def osc():

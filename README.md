@@ -60,7 +60,7 @@ of commit 25abcb4 on a clean clone, except where a row says otherwise. No layout
 | read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.69 pJ | tt | met |
 | function_typical (function.errors, tt, 1.2 V, 25 C) | 0 | 0 | tt | met, with the walking one |
 | function_corners (function.errors, 1.08 and 1.32 V, 0 and 85 C) | 0 | 0 in 15 of 20 runs | tt, ss and ff at all four, sf at three | the other 5 runs (fs at all four, sf at 1.32 V 85 C) had not finished when this table was written |
-| loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 13.7 ns | ss, 1.08 V, 0 C | from `signoff sim ... osc --corner ss` of an earlier working state; the sign-off run had not reached osc when this table was written |
+| loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 13.7 ns | ss, 1.08 V, 0 C | from `signoff sim ... osc --corner ss` of an earlier working state; in the sign-off run of 25abcb4 the ss osc figures were void (windows too short for the ss loop period, since lengthened and not yet run again) |
 | counter_clock (osc.counter_margin_pct) | at least 0% | none | | pending: the counter is not built |
 | signature_fit, model_agreement, logic_*, flow_* | | none | | pending: the fit, the model, the counter logic and its flow are not built |
 
