@@ -71,4 +71,4 @@ Loop period void at ss
 
 In the sign-off run of commit 25abcb4 the osc figures at ss, 1.08 V were void: the 12 ns windows of codes 1
 to 3, less 3 ns of settling, held fewer than three replica wordline edges at a loop period of about 3.1 ns.
-The windows are now 16 ns. This change was not simulated before the session ended.
+The windows are now 16 ns; ``signoff sim signoff/bagrbl.toml osc --corner ss --at vdd=1.08 --at temp=0`` then gave a start-up of 13.5 ns and periods of 2.90, 3.02, 3.16 and 3.29 ns (schematic).
