@@ -69,6 +69,8 @@ Test-mode loop at tt and 1.08 V, from `signoff sim signoff/bagrbl.toml osc --cor
 divided frequency at code 0 108 MHz. At ss, 1.08 V, 0 C the same bench gave 2.95, 3.08, 3.22 and 3.35 ns and
 a start-up of 13.7 ns.
 
+The read, split, wake, energy and standby benches read words that the array holds from power-up through initial conditions (`build/stim/NAME_init.sp`); only the function bench writes its data through the pins.
+
 What is not met or not built stands in `signoff/pending`, with its reason.
 
 ## Running it
