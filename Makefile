@@ -7,7 +7,7 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists stim test checkerboard signoff block clean
+.PHONY: all setup netlists stim test checkerboard signoff block layout clean
 .DELETE_ON_ERROR:
 
 all: setup netlists stim
@@ -38,6 +38,21 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/sym/*.sym) cells/xschemrc
 build/netlist/leaves.spice: $(NETLISTS)
 	cat $^ > $@
 
+# drawn core: Magic cells and GDS under build/layout, and the replica column's
+# schematic for LVS (its estimated RBL wire is left out, the layout has the real one)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/replica_col.gds build/layout/replica_col.spice
+
+build/layout/replica_col.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
+	@! grep -i 'error' build/layout/magic.log || exit 1
+
+build/layout/replica_col.spice: spice/replica.sp build/netlist/replica_cell.spice build/netlist/dummy_cell.spice build/netlist/trim_load.spice
+	@mkdir -p build/layout
+	{ grep -v '^cwire' spice/replica.sp; cat $(filter build/%,$^); } > $@
+
 # product tests: stimulus, waveform reading and measurements
 test: setup
 	python3 -m pytest -q tests
@@ -56,6 +71,20 @@ block: netlists
 	cp $(SPICEINIT) build/run/block-$(B)/.spiceinit
 	cd build/run/block-$(B) && PDK=ihp-sg13g2 $(NGSPICE) -b $(CURDIR)/benches/blocks/$(B).sp > run.log 2>&1; \
 	  status=$$?; tail -n 40 run.log; exit $$status
+
+# block benches at the ordinary slow and fast corners and at their crossings with the
+# passives, outside CI; the sense amplifier runs its 50 mismatch samples at each corner
+CROSSING_CORNERS := ss,ff,ss_cross,ff_cross
+.PHONY: crossings
+
+crossings: netlists
+	@status=0; \
+	for bench in column decoder aon replica_loop sense_offset; do \
+	  signoff sim benches/blocks/blocks.toml $$bench --corner $(CROSSING_CORNERS) -j 2 \
+	    --out build/crossings/$$bench > build/crossings-$$bench.log 2>&1 || status=1; \
+	  tail -n 4 build/crossings-$$bench.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ xb s_clk s_pd s_tm s_we s_trim0 s_trim1 s_a0 s_a1 s_a2 s_a3
 + clk pd tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda vio macro_bench
 
 .option method=gear reltol=2e-3
-.tran 20p 86n uic
+.tran 20p 98n uic
 .save v(clk) v(tm) v(xb.xm.div) v(xb.xm.rwl)
 
 .control

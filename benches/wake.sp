@@ -21,14 +21,15 @@ xb s_clk s_pd s_tm s_we s_trim0 s_trim1 s_a0 s_a1 s_a2 s_a3
 + clk pd tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda vio macro_bench
 
 .option method=gear reltol=2e-3
-.tran 50p 66n uic
-.save v(clk) v(pd) v(xb.xm.vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.tran 50p 51n uic
+.save v(clk) v(pd) v(xb.xm.vddp) i(vvdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 .control
 run
 let vddp = v(xb.xm.vddp)
+let ivdd = -i(vvdd)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt clk pd vddp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+wrdata waves.txt clk pd vddp ivdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .endc
 .end

@@ -8,6 +8,7 @@ T {nor latch, reset dominant: a clock edge that arrives while TRIP is still high
 C {ipin.sym} 0 -520 0 0 {name=p1 lab=GO}
 C {ipin.sym} 0 -500 0 0 {name=p2 lab=DONE}
 C {ipin.sym} 0 -480 0 0 {name=p3 lab=RST}
+C {ipin.sym} -300 -480 0 0 {name=p8 lab=TMODE}
 C {opin.sym} 0 -460 0 0 {name=p4 lab=BUSY}
 C {opin.sym} 0 -440 0 0 {name=p5 lab=GORST_N}
 C {iopin.sym} 0 -420 0 0 {name=p6 lab=VDDP}
@@ -94,7 +95,7 @@ C {lab_pin.sym} 1620 -300 0 0 {name=l60 lab=VDDP}
 C {sym/pfet.sym} 1600 -200 0 0 {name=MP9 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 0 {name=l61 lab=n4}
 C {lab_pin.sym} 1580 -200 0 0 {name=l62 lab=RST}
-C {lab_pin.sym} 1620 -170 0 0 {name=l63 lab=GORST_N}
+C {lab_pin.sym} 1620 -170 0 0 {name=l63 lab=n5}
 C {lab_pin.sym} 1620 -200 0 0 {name=l64 lab=VDDP}
 C {sym/nfet.sym} 1600 0 0 0 {name=MN8 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l65 lab=GORST_N}
@@ -106,3 +107,15 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l69 lab=GORST_N}
 C {lab_pin.sym} 1780 0 0 0 {name=l70 lab=RST}
 C {lab_pin.sym} 1820 30 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1820 0 0 0 {name=l72 lab=VSS}
+T {TMODE joins the dummy register reset, so an edge that races test mode entry cannot start an access} 1580 220 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1600 300 0 0 {name=MP10 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 0 {name=l73 lab=n5}
+C {lab_pin.sym} 1580 300 0 0 {name=l74 lab=TMODE}
+C {lab_pin.sym} 1620 330 0 0 {name=l75 lab=GORST_N}
+C {lab_pin.sym} 1620 300 0 0 {name=l76 lab=VDDP}
+C {sym/nfet.sym} 1800 300 0 0 {name=MN10 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 0 {name=l77 lab=GORST_N}
+C {lab_pin.sym} 1780 300 0 0 {name=l78 lab=TMODE}
+C {lab_pin.sym} 1820 330 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 1820 300 0 0 {name=l80 lab=VSS}
+T {same sizes as the other two inputs} 1580 360 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {idle is nor of busy and req} 160 60 0 0 0.2 0.2 {}
+T {idle is nor of busy, req and go, so an access waiting in the access latch counts as busy} 160 60 0 0 0.2 0.2 {}
 T {sleep latch, set by pd when idle, held by sleep} 1200 60 0 0 0.2 0.2 {}
 T {drives the header driver input} 1200 320 0 0 0.2 0.2 {}
 T {detector runs only through the wake reset} 160 580 0 0 0.2 0.2 {}
@@ -26,6 +26,7 @@ C {ipin.sym} 0 -300 0 0 {name=p1 lab=PD}
 C {ipin.sym} 0 -280 0 0 {name=p2 lab=TM}
 C {ipin.sym} 0 -260 0 0 {name=p3 lab=BUSY}
 C {ipin.sym} 0 -240 0 0 {name=p4 lab=REQ}
+C {ipin.sym} -300 -240 0 0 {name=p15 lab=GO}
 C {ipin.sym} 0 -220 0 0 {name=p5 lab=TRIP}
 C {ipin.sym} 0 -200 0 0 {name=p6 lab=VDDP}
 C {opin.sym} 0 -180 0 0 {name=p7 lab=SLEEP}
@@ -34,6 +35,7 @@ C {opin.sym} 0 -140 0 0 {name=p9 lab=RST_N}
 C {opin.sym} 0 -120 0 0 {name=p10 lab=CLAMP}
 C {opin.sym} 0 -100 0 0 {name=p11 lab=TMODE}
 C {opin.sym} 0 -80 0 0 {name=p12 lab=QEN}
+C {opin.sym} -300 -80 0 0 {name=p16 lab=CLEAR}
 C {iopin.sym} 0 -60 0 0 {name=p13 lab=VDD}
 C {iopin.sym} 0 -40 0 0 {name=p14 lab=VSS}
 C {sym/nfet.sym} 200 0 0 0 {name=MN0 w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
@@ -52,7 +54,7 @@ C {lab_pin.sym} 700 0 0 0 {name=l10 lab=BUSY}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=VDD}
 C {sym/pfet.sym} 980 0 0 0 {name=MP1 w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=idle}
+C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=idle_stack2}
 C {lab_pin.sym} 960 0 0 0 {name=l14 lab=REQ}
 C {lab_pin.sym} 1000 30 0 0 {name=l15 lab=idle_stack}
 C {lab_pin.sym} 1000 0 0 0 {name=l16 lab=VDD}
@@ -356,3 +358,67 @@ C {lab_pin.sym} 1000 2570 0 0 {name=l253 lab=QEN}
 C {lab_pin.sym} 960 2600 0 0 {name=l254 lab=qen_n}
 C {lab_pin.sym} 1000 2630 0 0 {name=l255 lab=VDD}
 C {lab_pin.sym} 1000 2600 0 0 {name=l256 lab=VDD}
+C {sym/nfet.sym} 200 2900 0 0 {name=MN31 w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2870 0 0 {name=l257 lab=idle}
+C {lab_pin.sym} 180 2900 0 0 {name=l258 lab=GO}
+C {lab_pin.sym} 220 2930 0 0 {name=l259 lab=VSS}
+C {lab_pin.sym} 220 2900 0 0 {name=l260 lab=VSS}
+C {sym/pfet.sym} 460 2900 0 0 {name=MP33 w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 2870 0 0 {name=l261 lab=idle}
+C {lab_pin.sym} 440 2900 0 0 {name=l262 lab=GO}
+C {lab_pin.sym} 480 2930 0 0 {name=l263 lab=idle_stack2}
+C {lab_pin.sym} 480 2900 0 0 {name=l264 lab=VDD}
+T {go joins idle; a third 0.6u series pmos only slows the rise of idle, which merely permits sleep or test mode} 160 2820 0 0 0.2 0.2 {}
+T {sense amplifier clear: set by test mode or reset, held until the next access starts, so test-mode decisions never reach Q} 160 3080 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 200 3160 0 0 {name=MN32 w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3130 0 0 {name=l265 lab=clear_n}
+C {lab_pin.sym} 180 3160 0 0 {name=l266 lab=TMODE}
+C {lab_pin.sym} 220 3190 0 0 {name=l267 lab=VSS}
+C {lab_pin.sym} 220 3160 0 0 {name=l268 lab=VSS}
+C {sym/nfet.sym} 460 3160 0 0 {name=MN33 w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 3130 0 0 {name=l269 lab=clear_n}
+C {lab_pin.sym} 440 3160 0 0 {name=l270 lab=RST}
+C {lab_pin.sym} 480 3190 0 0 {name=l271 lab=VSS}
+C {lab_pin.sym} 480 3160 0 0 {name=l272 lab=VSS}
+C {sym/nfet.sym} 720 3160 0 0 {name=MN34 w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 3130 0 0 {name=l273 lab=clear_n}
+C {lab_pin.sym} 700 3160 0 0 {name=l274 lab=CLEAR}
+C {lab_pin.sym} 740 3190 0 0 {name=l275 lab=clear_stack}
+C {lab_pin.sym} 740 3160 0 0 {name=l276 lab=VSS}
+C {sym/nfet.sym} 980 3160 0 0 {name=MN35 w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 3130 0 0 {name=l277 lab=clear_stack}
+C {lab_pin.sym} 960 3160 0 0 {name=l278 lab=idle}
+C {lab_pin.sym} 1000 3190 0 0 {name=l279 lab=VSS}
+C {lab_pin.sym} 1000 3160 0 0 {name=l280 lab=VSS}
+C {sym/pfet.sym} 1240 3160 0 0 {name=MP34 w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 3130 0 0 {name=l281 lab=clear_pstack1}
+C {lab_pin.sym} 1220 3160 0 0 {name=l282 lab=TMODE}
+C {lab_pin.sym} 1260 3190 0 0 {name=l283 lab=VDD}
+C {lab_pin.sym} 1260 3160 0 0 {name=l284 lab=VDD}
+C {sym/pfet.sym} 1500 3160 0 0 {name=MP35 w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3130 0 0 {name=l285 lab=clear_pstack2}
+C {lab_pin.sym} 1480 3160 0 0 {name=l286 lab=RST}
+C {lab_pin.sym} 1520 3190 0 0 {name=l287 lab=clear_pstack1}
+C {lab_pin.sym} 1520 3160 0 0 {name=l288 lab=VDD}
+C {sym/pfet.sym} 200 3420 0 0 {name=MP36 w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3390 0 0 {name=l289 lab=clear_n}
+C {lab_pin.sym} 180 3420 0 0 {name=l290 lab=CLEAR}
+C {lab_pin.sym} 220 3450 0 0 {name=l291 lab=clear_pstack2}
+C {lab_pin.sym} 220 3420 0 0 {name=l292 lab=VDD}
+C {sym/pfet.sym} 460 3420 0 0 {name=MP37 w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 3390 0 0 {name=l293 lab=clear_n}
+C {lab_pin.sym} 440 3420 0 0 {name=l294 lab=idle}
+C {lab_pin.sym} 480 3450 0 0 {name=l295 lab=clear_pstack2}
+C {lab_pin.sym} 480 3420 0 0 {name=l296 lab=VDD}
+T {minimum nmos; pmos stack of three at 0.9u so clear_n rises about as fast as it falls} 160 3340 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 720 3420 0 0 {name=MN36 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 3390 0 0 {name=l297 lab=CLEAR}
+C {lab_pin.sym} 700 3420 0 0 {name=l298 lab=clear_n}
+C {lab_pin.sym} 740 3450 0 0 {name=l299 lab=VSS}
+C {lab_pin.sym} 740 3420 0 0 {name=l300 lab=VSS}
+C {sym/pfet.sym} 980 3420 0 0 {name=MP38 w=2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 3390 0 0 {name=l301 lab=CLEAR}
+C {lab_pin.sym} 960 3420 0 0 {name=l302 lab=clear_n}
+C {lab_pin.sym} 1000 3450 0 0 {name=l303 lab=VDD}
+C {lab_pin.sym} 1000 3420 0 0 {name=l304 lab=VDD}
+T {16 sense amplifier clear gates and the se-length wire, about 45 fF, sized as the RST driver} 680 3340 0 0 0.2 0.2 {}

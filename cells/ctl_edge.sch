@@ -9,11 +9,13 @@ T {edge pulse: REQ covers the time until the dummy register reports the access} 
 C {ipin.sym} 0 -520 0 0 {name=p1 lab=CLK}
 C {ipin.sym} 0 -500 0 0 {name=p2 lab=RST}
 C {ipin.sym} 0 -480 0 0 {name=p3 lab=TMODE}
+C {ipin.sym} -300 -460 0 0 {name=p9 lab=RWL}
+C {ipin.sym} -300 -480 0 0 {name=p8 lab=RBLOK}
 C {opin.sym} 0 -460 0 0 {name=p4 lab=CLKI}
 C {opin.sym} 0 -440 0 0 {name=p5 lab=REQ}
 C {iopin.sym} 0 -420 0 0 {name=p6 lab=VDDP}
 C {iopin.sym} 0 -400 0 0 {name=p7 lab=VSS}
-T {disarm nor} 180 -380 0 0 0.2 0.2 {}
+T {disarm nor3 of RST, TMODE and the recovery hold} 180 -380 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 200 -300 0 0 {name=MP1 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l1 lab=VDDP}
 C {lab_pin.sym} 180 -300 0 0 {name=l2 lab=RST}
@@ -22,7 +24,7 @@ C {lab_pin.sym} 220 -300 0 0 {name=l4 lab=VDDP}
 C {sym/pfet.sym} 200 -200 0 0 {name=MP2 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l5 lab=n1}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=TMODE}
-C {lab_pin.sym} 220 -170 0 0 {name=l7 lab=dis_n}
+C {lab_pin.sym} 220 -170 0 0 {name=l7 lab=n6}
 C {lab_pin.sym} 220 -200 0 0 {name=l8 lab=VDDP}
 C {sym/nfet.sym} 200 0 0 0 {name=MN1 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=dis_n}
@@ -181,3 +183,76 @@ C {lab_pin.sym} 2820 -30 0 0 {name=l125 lab=REQ}
 C {lab_pin.sym} 2780 0 0 0 {name=l126 lab=d4}
 C {lab_pin.sym} 2820 30 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 2820 0 0 0 {name=l128 lab=VSS}
+C {sym/pfet.sym} 200 400 0 0 {name=MP17 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 370 0 0 {name=l129 lab=n6}
+C {lab_pin.sym} 180 400 0 0 {name=l130 lab=hold}
+C {lab_pin.sym} 220 430 0 0 {name=l131 lab=dis_n}
+C {lab_pin.sym} 220 400 0 0 {name=l132 lab=VDDP}
+C {sym/nfet.sym} 460 400 0 0 {name=MN17 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 370 0 0 {name=l133 lab=dis_n}
+C {lab_pin.sym} 440 400 0 0 {name=l134 lab=hold}
+C {lab_pin.sym} 480 430 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 480 400 0 0 {name=l136 lab=VSS}
+T {third input of the disarm nor, same sizes as the first two; arming is never the critical edge} 160 320 0 0 0.2 0.2 {}
+T {recovery hold: set by TMODE, cleared once RBLOK is high and RWL is low, so no read starts on a part-discharged RBL after test mode} 160 600 0 0 0.2 0.2 {}
+T {minimum sizes throughout: the hold falls within a few hundred ps and only gates re-arming} 160 630 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 200 700 0 0 {name=MN18 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 670 0 0 {name=l137 lab=rblok_n}
+C {lab_pin.sym} 180 700 0 0 {name=l138 lab=RBLOK}
+C {lab_pin.sym} 220 730 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 220 700 0 0 {name=l140 lab=VSS}
+C {sym/pfet.sym} 460 700 0 0 {name=MP18 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 670 0 0 {name=l141 lab=rblok_n}
+C {lab_pin.sym} 440 700 0 0 {name=l142 lab=RBLOK}
+C {lab_pin.sym} 480 730 0 0 {name=l143 lab=VDDP}
+C {lab_pin.sym} 480 700 0 0 {name=l144 lab=VDDP}
+C {sym/nfet.sym} 720 700 0 0 {name=MN19 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 670 0 0 {name=l145 lab=hold_n}
+C {lab_pin.sym} 700 700 0 0 {name=l146 lab=TMODE}
+C {lab_pin.sym} 740 730 0 0 {name=l147 lab=VSS}
+C {lab_pin.sym} 740 700 0 0 {name=l148 lab=VSS}
+C {sym/nfet.sym} 980 700 0 0 {name=MN20 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 670 0 0 {name=l149 lab=hold_n}
+C {lab_pin.sym} 960 700 0 0 {name=l150 lab=hold}
+C {lab_pin.sym} 1000 730 0 0 {name=l151 lab=n7}
+C {lab_pin.sym} 1000 700 0 0 {name=l152 lab=VSS}
+C {sym/nfet.sym} 1240 700 0 0 {name=MN21 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 670 0 0 {name=l153 lab=n7}
+C {lab_pin.sym} 1220 700 0 0 {name=l154 lab=rblok_n}
+C {lab_pin.sym} 1260 730 0 0 {name=l155 lab=VSS}
+C {lab_pin.sym} 1260 700 0 0 {name=l156 lab=VSS}
+C {sym/nfet.sym} 1500 700 0 0 {name=MN22 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 670 0 0 {name=l157 lab=n7}
+C {lab_pin.sym} 1480 700 0 0 {name=l158 lab=RWL}
+C {lab_pin.sym} 1520 730 0 0 {name=l159 lab=VSS}
+C {lab_pin.sym} 1520 700 0 0 {name=l160 lab=VSS}
+C {sym/pfet.sym} 200 960 0 0 {name=MP19 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 930 0 0 {name=l161 lab=n8}
+C {lab_pin.sym} 180 960 0 0 {name=l162 lab=TMODE}
+C {lab_pin.sym} 220 990 0 0 {name=l163 lab=VDDP}
+C {lab_pin.sym} 220 960 0 0 {name=l164 lab=VDDP}
+C {sym/pfet.sym} 460 960 0 0 {name=MP20 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 930 0 0 {name=l165 lab=hold_n}
+C {lab_pin.sym} 440 960 0 0 {name=l166 lab=hold}
+C {lab_pin.sym} 480 990 0 0 {name=l167 lab=n8}
+C {lab_pin.sym} 480 960 0 0 {name=l168 lab=VDDP}
+C {sym/pfet.sym} 720 960 0 0 {name=MP21 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 930 0 0 {name=l169 lab=n9}
+C {lab_pin.sym} 700 960 0 0 {name=l170 lab=rblok_n}
+C {lab_pin.sym} 740 990 0 0 {name=l171 lab=n8}
+C {lab_pin.sym} 740 960 0 0 {name=l172 lab=VDDP}
+C {sym/pfet.sym} 980 960 0 0 {name=MP22 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 930 0 0 {name=l173 lab=hold_n}
+C {lab_pin.sym} 960 960 0 0 {name=l174 lab=RWL}
+C {lab_pin.sym} 1000 990 0 0 {name=l175 lab=n9}
+C {lab_pin.sym} 1000 960 0 0 {name=l176 lab=VDDP}
+C {sym/nfet.sym} 1240 960 0 0 {name=MN23 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 930 0 0 {name=l177 lab=hold}
+C {lab_pin.sym} 1220 960 0 0 {name=l178 lab=hold_n}
+C {lab_pin.sym} 1260 990 0 0 {name=l179 lab=VSS}
+C {lab_pin.sym} 1260 960 0 0 {name=l180 lab=VSS}
+C {sym/pfet.sym} 1500 960 0 0 {name=MP23 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 930 0 0 {name=l181 lab=hold}
+C {lab_pin.sym} 1480 960 0 0 {name=l182 lab=hold_n}
+C {lab_pin.sym} 1520 990 0 0 {name=l183 lab=VDDP}
+C {lab_pin.sym} 1520 960 0 0 {name=l184 lab=VDDP}

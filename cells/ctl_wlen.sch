@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {wlen rises after a copy of the high predecoder and row nand; it falls on DONE directly, ahead of the access latch, to cut the bitline swing} 0 -620 0 0 0.25 0.25 {}
+T {wlen rises after a copy of the high predecoder (the row nand is common to both paths); it falls on DONE directly, ahead of the access latch, to cut the bitline swing} 0 -620 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -520 0 0 {name=p1 lab=BUSY}
 C {ipin.sym} 0 -500 0 0 {name=p5 lab=DONE}
 C {opin.sym} 0 -480 0 0 {name=p2 lab=WLEN}
@@ -37,32 +37,6 @@ C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=m2}
 C {lab_pin.sym} 380 0 0 0 {name=l18 lab=m1}
 C {lab_pin.sym} 420 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l20 lab=VSS}
-T {row nand2 copy} 580 -480 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 600 -300 0 0 {name=MP3 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -330 0 0 {name=l21 lab=VDDP}
-C {lab_pin.sym} 580 -300 0 0 {name=l22 lab=m2}
-C {lab_pin.sym} 620 -270 0 0 {name=l23 lab=m3}
-C {lab_pin.sym} 620 -300 0 0 {name=l24 lab=VDDP}
-C {sym/nfet.sym} 600 0 0 0 {name=MN4 w=0.6u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=m3}
-C {lab_pin.sym} 580 0 0 0 {name=l26 lab=m2}
-C {lab_pin.sym} 620 30 0 0 {name=l27 lab=s2}
-C {lab_pin.sym} 620 0 0 0 {name=l28 lab=VSS}
-C {sym/nfet.sym} 600 100 0 0 {name=MN5 w=0.6u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 70 0 0 {name=l29 lab=s2}
-C {lab_pin.sym} 580 100 0 0 {name=l30 lab=VDDP}
-C {lab_pin.sym} 620 130 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 620 100 0 0 {name=l32 lab=VSS}
-C {sym/pfet.sym} 800 -300 0 0 {name=MP4 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -330 0 0 {name=l33 lab=VDDP}
-C {lab_pin.sym} 780 -300 0 0 {name=l34 lab=m3}
-C {lab_pin.sym} 820 -270 0 0 {name=l35 lab=m4}
-C {lab_pin.sym} 820 -300 0 0 {name=l36 lab=VDDP}
-C {sym/nfet.sym} 800 0 0 0 {name=MN6 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l37 lab=m4}
-C {lab_pin.sym} 780 0 0 0 {name=l38 lab=m3}
-C {lab_pin.sym} 820 30 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 820 0 0 0 {name=l40 lab=VSS}
 T {nand3 of BUSY, its delayed copy and not DONE} 980 -480 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1000 -300 0 0 {name=MP5 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l41 lab=VDDP}
@@ -71,7 +45,7 @@ C {lab_pin.sym} 1020 -270 0 0 {name=l43 lab=wlen_n}
 C {lab_pin.sym} 1020 -300 0 0 {name=l44 lab=VDDP}
 C {sym/pfet.sym} 1200 -300 0 0 {name=MP6 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l45 lab=VDDP}
-C {lab_pin.sym} 1180 -300 0 0 {name=l46 lab=m4}
+C {lab_pin.sym} 1180 -300 0 0 {name=l46 lab=m2}
 C {lab_pin.sym} 1220 -270 0 0 {name=l47 lab=wlen_n}
 C {lab_pin.sym} 1220 -300 0 0 {name=l48 lab=VDDP}
 C {sym/nfet.sym} 1000 0 0 0 {name=MN7 w=0.8u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
@@ -81,7 +55,7 @@ C {lab_pin.sym} 1020 30 0 0 {name=l51 lab=s3}
 C {lab_pin.sym} 1020 0 0 0 {name=l52 lab=VSS}
 C {sym/nfet.sym} 1000 100 0 0 {name=MN8 w=0.8u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l53 lab=s3}
-C {lab_pin.sym} 980 100 0 0 {name=l54 lab=m4}
+C {lab_pin.sym} 980 100 0 0 {name=l54 lab=m2}
 C {lab_pin.sym} 1020 130 0 0 {name=l55 lab=s4}
 C {lab_pin.sym} 1020 100 0 0 {name=l56 lab=VSS}
 C {sym/nfet.sym} 1000 200 0 0 {name=MN10 w=0.8u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
@@ -106,12 +80,12 @@ C {lab_pin.sym} 780 450 0 0 {name=l78 lab=DONE}
 C {lab_pin.sym} 820 480 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 820 450 0 0 {name=l80 lab=VSS}
 T {output stage drives four predecoder gates, the replica mux and about 20 fF of wire} 1380 -480 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1400 -300 0 0 {name=MP7 w=2u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 1400 -300 0 0 {name=MP7 w=4u l=0.13u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 0 {name=l57 lab=VDDP}
 C {lab_pin.sym} 1380 -300 0 0 {name=l58 lab=wlen_n}
 C {lab_pin.sym} 1420 -270 0 0 {name=l59 lab=WLEN}
 C {lab_pin.sym} 1420 -300 0 0 {name=l60 lab=VDDP}
-C {sym/nfet.sym} 1400 0 0 0 {name=MN9 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 1400 0 0 0 {name=MN9 w=2u l=0.13u ng=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l61 lab=WLEN}
 C {lab_pin.sym} 1380 0 0 0 {name=l62 lab=wlen_n}
 C {lab_pin.sym} 1420 30 0 0 {name=l63 lab=VSS}

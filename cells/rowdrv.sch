@@ -4,26 +4,27 @@ K {}
 V {}
 S {}
 E {}
-T {pl is the gated line, next to the output} 160 60 0 0 0.2 0.2 {}
+T {pl is the gated line, next to the output; 1.5u so the three-high stack keeps the wordline rise} 160 60 0 0 0.2 0.2 {}
 T {fast fall of nand sets the wordline rise} 680 60 0 0 0.2 0.2 {}
-T {wordline fall 0.1 ns at ss into about 28 fF} 160 320 0 0 0.2 0.2 {}
+T {2.4u so a read's wordline falls within 0.1 ns of stop_n} 160 320 0 0 0.2 0.2 {}
 T {wordline rise 0.11 ns at ss into about 28 fF} 420 320 0 0 0.2 0.2 {}
 T {clamp only holds a dead wordline, small to keep the load low} 680 320 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -140 0 0 {name=p1 lab=PL}
 C {ipin.sym} 0 -120 0 0 {name=p2 lab=PH}
 C {ipin.sym} 0 -100 0 0 {name=p3 lab=CLAMP}
+C {ipin.sym} 0 -160 0 0 {name=p7 lab=STOP_N}
 C {opin.sym} 0 -80 0 0 {name=p4 lab=WL}
 C {iopin.sym} 0 -60 0 0 {name=p5 lab=VDDP}
 C {iopin.sym} 0 -40 0 0 {name=p6 lab=VSS}
-C {sym/nfet.sym} 200 0 0 0 {name=MN0 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 200 0 0 0 {name=MN0 w=1.5u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=nand}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=PL}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=stack}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
-C {sym/nfet.sym} 460 0 0 0 {name=MN1 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 460 0 0 0 {name=MN1 w=1.5u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=stack}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=PH}
-C {lab_pin.sym} 480 30 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 480 30 0 0 {name=l7 lab=stack2}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=VSS}
 C {sym/pfet.sym} 720 0 0 0 {name=MP0 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=nand}
@@ -35,7 +36,7 @@ C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=nand}
 C {lab_pin.sym} 960 0 0 0 {name=l14 lab=PH}
 C {lab_pin.sym} 1000 30 0 0 {name=l15 lab=VDDP}
 C {lab_pin.sym} 1000 0 0 0 {name=l16 lab=VDDP}
-C {sym/nfet.sym} 200 260 0 0 {name=MN2 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 200 260 0 0 {name=MN2 w=2.4u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l17 lab=WL}
 C {lab_pin.sym} 180 260 0 0 {name=l18 lab=nand}
 C {lab_pin.sym} 220 290 0 0 {name=l19 lab=VSS}
@@ -50,3 +51,15 @@ C {lab_pin.sym} 740 230 0 0 {name=l25 lab=WL}
 C {lab_pin.sym} 700 260 0 0 {name=l26 lab=CLAMP}
 C {lab_pin.sym} 740 290 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 740 260 0 0 {name=l28 lab=VSS}
+T {stop_n ends a read's wordline straight from the trip} 1240 60 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1240 0 0 0 {name=MN4 w=1.5u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -30 0 0 {name=l29 lab=stack2}
+C {lab_pin.sym} 1220 0 0 0 {name=l30 lab=STOP_N}
+C {lab_pin.sym} 1260 30 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 1260 0 0 0 {name=l32 lab=VSS}
+T {pulls nand up within 40 ps, so the wordline falls one gate after stop_n} 1500 60 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1500 0 0 0 {name=MP3 w=2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l33 lab=nand}
+C {lab_pin.sym} 1480 0 0 0 {name=l34 lab=STOP_N}
+C {lab_pin.sym} 1520 30 0 0 {name=l35 lab=VDDP}
+C {lab_pin.sym} 1520 0 0 0 {name=l36 lab=VDDP}

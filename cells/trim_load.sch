@@ -29,12 +29,12 @@ C {lab_pin.sym} 940 -30 0 0 {name=l13 lab=T1_N}
 C {lab_pin.sym} 900 0 0 0 {name=l14 lab=T1}
 C {lab_pin.sym} 940 30 0 0 {name=l15 lab=VDDP}
 C {lab_pin.sym} 940 0 0 0 {name=l16 lab=VDDP}
-C {sym/nfet.sym} 200 200 0 0 {name=MSAN w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 200 200 0 0 {name=MSAN w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l17 lab=RBL}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=T0}
 C {lab_pin.sym} 220 230 0 0 {name=l19 lab=LOAD_A}
 C {lab_pin.sym} 220 200 0 0 {name=l20 lab=VSS}
-C {sym/pfet.sym} 440 200 0 0 {name=MSAP w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 440 200 0 0 {name=MSAP w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 170 0 0 {name=l21 lab=RBL}
 C {lab_pin.sym} 420 200 0 0 {name=l22 lab=T0_N}
 C {lab_pin.sym} 460 230 0 0 {name=l23 lab=LOAD_A}
@@ -59,17 +59,17 @@ C {lab_pin.sym} 460 370 0 0 {name=l37 lab=LOAD_A}
 C {lab_pin.sym} 420 400 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 460 430 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 460 400 0 0 {name=l40 lab=VSS}
-C {sym/nfet.sym} 680 400 0 0 {name=MCA w=1.5u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 680 400 0 0 {name=MCA w=2u l=1.5u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 370 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 660 400 0 0 {name=l42 lab=LOAD_A}
 C {lab_pin.sym} 700 430 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 700 400 0 0 {name=l44 lab=VSS}
-C {sym/nfet.sym} 920 400 0 0 {name=MSBN w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 920 400 0 0 {name=MSBN w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 370 0 0 {name=l45 lab=RBL}
 C {lab_pin.sym} 900 400 0 0 {name=l46 lab=T1}
 C {lab_pin.sym} 940 430 0 0 {name=l47 lab=LOAD_B}
 C {lab_pin.sym} 940 400 0 0 {name=l48 lab=VSS}
-C {sym/pfet.sym} 200 600 0 0 {name=MSBP w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 200 600 0 0 {name=MSBP w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l49 lab=RBL}
 C {lab_pin.sym} 180 600 0 0 {name=l50 lab=T1_N}
 C {lab_pin.sym} 220 630 0 0 {name=l51 lab=LOAD_B}
@@ -94,17 +94,17 @@ C {lab_pin.sym} 220 770 0 0 {name=l65 lab=LOAD_B}
 C {lab_pin.sym} 180 800 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 220 830 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 220 800 0 0 {name=l68 lab=VSS}
-C {sym/nfet.sym} 440 800 0 0 {name=MCB w=1.5u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 440 800 0 0 {name=MCB w=2u l=1.5u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 770 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 420 800 0 0 {name=l70 lab=LOAD_B}
 C {lab_pin.sym} 460 830 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 460 800 0 0 {name=l72 lab=VSS}
-C {sym/nfet.sym} 680 800 0 0 {name=MSCN w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 680 800 0 0 {name=MSCN w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 770 0 0 {name=l73 lab=RBL}
 C {lab_pin.sym} 660 800 0 0 {name=l74 lab=T1}
 C {lab_pin.sym} 700 830 0 0 {name=l75 lab=LOAD_C}
 C {lab_pin.sym} 700 800 0 0 {name=l76 lab=VSS}
-C {sym/pfet.sym} 920 800 0 0 {name=MSCP w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 920 800 0 0 {name=MSCP w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 770 0 0 {name=l77 lab=RBL}
 C {lab_pin.sym} 900 800 0 0 {name=l78 lab=T1_N}
 C {lab_pin.sym} 940 830 0 0 {name=l79 lab=LOAD_C}
@@ -129,12 +129,12 @@ C {lab_pin.sym} 940 970 0 0 {name=l93 lab=LOAD_C}
 C {lab_pin.sym} 900 1000 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 940 1030 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 940 1000 0 0 {name=l96 lab=VSS}
-C {sym/nfet.sym} 200 1200 0 0 {name=MCC w=1.5u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 200 1200 0 0 {name=MCC w=2u l=1.5u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 180 1200 0 0 {name=l98 lab=LOAD_C}
 C {lab_pin.sym} 220 1230 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 220 1200 0 0 {name=l100 lab=VSS}
-T {0.3u switches settle a unit within a few ps} 160 120 0 0 0.2 0.2 {}
+T {0.6u switches keep the unit inside the trip time} 160 120 0 0 0.2 0.2 {}
 T {four access junctions per unit track the cells} 640 120 0 0 0.2 0.2 {}
-T {gate capacitor of about 6 fF a unit, so each code step moves the trip by about a tenth; in inversion above the trip point} 640 320 0 0 0.2 0.2 {}
+T {gate capacitor of about 25 fF a unit, near the rest of RBL, so each code step adds a clear share of the discharge time; in inversion above the trip point} 640 320 0 0 0.2 0.2 {}
 T {two units on T1 match the T0 unit exactly} 880 320 0 0 0.2 0.2 {}

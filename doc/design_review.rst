@@ -134,3 +134,107 @@ Cases of the second reading
      - Rule for the trim procedure: predict each code's smallest split over 1.08 to 1.32 V and 0 to
        85 C from the signature and choose on that.
      - pending (``trim``)
+
+Mode changes found by reading the netlists
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - In test mode the data precharge stays on while se fires every loop period, so each sense
+       amplifier decides on equal inputs and leaves its offset in its output latch. Q showed that noise
+       as soon as TM fell.
+     - serious
+     - The always-on block makes a separate clear for the sense-amplifier latches (CLEAR), set by
+       TMODE or RST and held until the next access raises REQ. Q reads 0 after test mode until the
+       next read.
+     - ``benches/modes.sp``: Q strobed 1.5 ns after TM falls and again after an edge the macro ignores
+   * - 19
+     - A clock edge while TRIP is still high sets the dummy register, but BUSY waits for DONE to fall and
+       REQ ends after about 0.4 ns, so idle went high in between. PD in that window slept and dropped the
+       access, and TM ran it in test mode.
+     - serious
+     - The dummy register's output (GO) is a third input of idle, so a held access counts as busy.
+     - ``benches/modes.sp``: a write edge 1.8 ns after a read, PD 0.85 ns after it, the word read after
+       the wake
+   * - 20
+     - Leaving test mode armed the clock edge detector at once. An edge within about 1 ns could start a
+       read on a part-discharged RBL, so the replica trips early and the split shrinks.
+     - moderate
+     - A hold latch in the edge detector, set by TMODE and cleared once RBLOK is high and RWL is low,
+       keeps the detector disarmed until RBL has recovered.
+     - ``benches/modes.sp``: an edge 0.6 ns after TM falls, either ignored with Q at 0 or read whole with
+       the split of a plain read, and the next read's split. The run before the mend showed no error,
+       because the held access waited for DONE.
+   * - 21
+     - TM rising a few gate delays ahead of a clock edge disarmed the detector while CLK was high, cut
+       the register clock into a runt pulse and let the access start in test mode with a partly updated
+       address.
+     - serious
+     - TMODE is a third input of the dummy register's reset (GORST_N), so no access starts in test
+       mode. The runt clock can still leave the address registers partly updated, which is harmless
+       because the next access clocks them again.
+     - ``benches/modes.sp``: TM 0.1 ns ahead of a read edge; every BUSY pulse must follow a whole clock
+       and lie outside test mode
+   * - 22
+     - PD rising anywhere from just before to just after a write's clock edge must leave the old word or
+       the new one, never a mix.
+     - serious
+     - Covered by the fixes of cases 13 and 19.
+     - ``benches/pd_race.sp``: PD from 0.5 ns before to 1 ns after the edge in 0.1 ns steps, one run a
+       step, each woken and read
+
+Repairs from the first waveforms
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A read's wordline stayed on about 0.8 ns after SE, so every read discharged one bitline of each
+       column and RBL to 0 V.
+     - moderate
+     - ``wl_stop`` ends a read's wordlines two gates after RBL trips, through a third input of every row
+       driver. The wordline enable no longer waits for a copy of the row NAND, which both paths share.
+     - ``benches/split.sp`` and ``benches/trim.sp`` print ``bitline_low_v``; ``benches/energy.sp``
+   * - 24
+     - The header switched on in one step, so VDDP rose at about 3 V/ns and VDD drew 5.7 mA at wake.
+     - moderate
+     - A small first stage, then the main stage once VDDP is at about 0.75 of VDD, each with a slow gate.
+     - ``benches/wake.sp`` prints ``peak_ma`` beside ``wake_ns``
+   * - 25
+     - The header leaked about 2 uA at ff, 1.32 V, 85 C, most of the macro's standby current.
+     - moderate
+     - A 120 um main stage with a 0.15 um channel and about 5 pF of MOS decoupling on VDDP, which
+       collapses asleep.
+     - ``benches/standby.sp`` prints ``macro_na`` beside ``array_na``
+   * - 26
+     - Each trim code moved the split by only about 4%, too little for the trim procedure.
+     - moderate
+     - Trim units of about 25 fF each, behind 0.6 um switches.
+     - ``benches/trim.sp`` (split at each code and ``code_order_errors``); ``benches/osc.sp``
+   * - 27
+     - The sense amplifier's offset was last measured before it was downsized.
+     - moderate
+     - Measured again with 50 fixed seeds at tt, ss, sf and fs: 52.7 to 61.7 mV 3-sigma, over the 30 mV
+       budget but far inside the split. Listed as ``sense_offset``.
+     - ``make crossings`` (``benches/blocks/blocks.toml``)
+   * - 28
+     - Access at ss, 0 C was 3.03 ns against the 3.0 ns stretch row.
+     - minor
+     - The register clock buffer is a buf_8, the wordline enable chain lost the row NAND copy, and its
+       output stage was doubled.
+     - ``benches/read.sp`` at every corner

@@ -72,3 +72,104 @@ Loop period void at ss
 In the sign-off run of commit 25abcb4 the osc figures at ss, 1.08 V were void: the 12 ns windows of codes 1
 to 3, less 3 ns of settling, held fewer than three replica wordline edges at a loop period of about 3.1 ns.
 The windows are now 16 ns; ``signoff sim signoff/bagrbl.toml osc --corner ss --at vdd=1.08 --at temp=0`` then gave a start-up of 13.5 ns and periods of 2.90, 3.02, 3.16 and 3.29 ns (schematic).
+
+Mode changes
+------------
+
+A reading of the leaf netlists found four faults at mode changes, and ``benches/modes.sp`` was written to
+show each of them before the mends. Its figure ``modes.errors`` counts wrong Q bits and wrong accesses.
+The bench was run before the mends on the leaf netlists and SPICE levels as they stood (ngspice on the deck
+that ``signoff sim signoff/bagrbl.toml modes --corner tt`` writes, schematic) and gave 17 errors: 8 Q bits
+of sense-amplifier noise after test mode, 8 bits of a write lost to PD and one access run in test mode.
+The same command after the mends gave 0.
+
+Sense-amplifier noise on Q after test mode
+    In test mode the data precharge stays on while se fires every loop period, so every sense amplifier
+    decides on equal bitlines and leaves its own offset in its output latch. When TM fell, QEN rose at
+    once and Q showed that noise (0xc3a5 in the run before the mends, 8 wrong bits). The latches are now
+    cleared by CLEAR from the always-on block, which is set by TMODE or RST and held until the next
+    access raises REQ, so Q reads 0 after test mode until the next read. The sense amplifiers keep
+    their se load on the loop.
+
+Held access not counted as busy
+    An edge that arrives while TRIP is still high sets the dummy register (GO), but BUSY rises only
+    when DONE falls, and REQ ends after about 0.7 ns. Idle, the NOR of BUSY and REQ, was high in
+    between, so PD in that window put the macro to sleep and the write was lost. In the modes bench the
+    write edge comes 1.8 ns after a read and PD 0.85 ns after the write edge, and the word read after the
+    wake was still the old one. GO is now a third input of idle. At tt the window is only about 0.3 ns
+    wide, because REQ lasts about 0.7 ns and DONE falls about 0.35 ns after TRIP.
+
+Edge detector armed before RBL recovered
+    Leaving test mode armed the detector at once. A hold latch in ``ctl_edge``, set by TMODE and
+    cleared once RBLOK is high and RWL is low, now keeps it disarmed until RBL has recovered. In the
+    run before the mend the edge 0.6 ns after TM fell did start a read, but the access latch held it until
+    DONE fell, by which time RBL was back at about 1.12 V, and its split matched that of a plain read.
+    The bench therefore shows no error for this fault at tt, and the mend was kept because the margin
+    rests on the DONE delay alone.
+
+Runt register clock when TM races an edge
+    TM rising 0.1 ns ahead of a read edge disarmed the detector while CLK was high. The register clock
+    was cut to a 0.3 ns pulse and BUSY rose 0.25 ns after test mode began, so the read ran inside
+    test mode. TMODE now joins the dummy register's reset, so no access starts in test mode. The
+    runt clock remains and can leave the address registers partly updated, which is harmless because the
+    next access clocks them again.
+
+Edge lost while BUSY is high (open)
+    A first version of the modes bench put the write edge 1.6 ns after a read's edge. The dummy register
+    is held in reset while BUSY is high, and BUSY of the read fell 0.1 ns after the write's register clock
+    rose, so the write never reached the access latch and was lost without any sign. An edge less than
+    about 1.7 ns after the previous one is therefore dropped at tt. The modes bench now uses a 1.8 ns cycle
+    for that case. Either a minimum cycle must be stated, or the dummy register must be released before
+    BUSY falls.
+
+Read wordline on long after sense-enable
+----------------------------------------
+
+A read's wordline ended through the write-end delay, the access latch, the wordline enable and the
+predecoder, about nine gates after the trip. In the read bench at tt, 1.08 V, 85 C (schematic) the
+wordline fell 0.8 ns after SE, so every read pulled one bitline of each column and RBL to 0 V and
+precharge started from the rail. A read's wordlines now end from RBL itself: ``wl_stop`` holds its own copy
+of the trip stage and a NAND with the read enable (RD and not TMODE) that drives a third input, STOP_N, of
+every row driver, the replica row included. Writes and test mode keep the old ending. The same run then
+gave the wordline low 0.15 ns after SE and a lowest data bitline of 0.26 V instead of 0.02 V. The bitline
+still falls at about 2 V/ns, so with se firing 0.24 ns after the wordline the half-supply aim is out of reach
+without a smaller split.
+
+Header switched on in one step
+------------------------------
+
+The 600 um header turned on in one step, VDDP rose at about 3 V/ns at wake and the macro drew 5.7 mA from
+VDD, and off it leaked about 2 uA at ff, 1.32 V, 85 C. The header is now staged: an 8 um first stage with a
+slow gate brings VDDP up to about 0.75 of VDD, then a detector on VDD turns on a 120 um main stage (0.15 um
+channel) through a slow gate. About 5 pF of MOS decoupling on VDDP carries the read peaks and collapses
+with VDDP asleep, and the VDDP pull-down was widened to 8 um so that VDDP falls under 0.1 V within about
+4 ns. The wake bench at tt, 1.08 V (schematic) gave a peak VDD current of 1.85 mA and VDDP rising at
+0.5 V/ns, with the wake time 11.4 ns (12.2 ns at ss). The standby bench at ff, 1.32 V, 85 C gave 908 nA for
+the whole macro asleep (was 2.71 uA) and 425 nA for the array.
+
+Larger step limit stops the function bench
+------------------------------------------
+
+With the header staged, the read bench at tt ran with a 200 ps step limit (access 2.47 ns against 2.43 ns
+at 50 ps). The function bench did not: at tt, 1.2 V it stopped with "timestep too small" on the CLK pin
+driver's inner node at 31.6 ns with a 200 ps limit and at 26.8 ns with 100 ps. Three more attempts with a
+200 ps limit stopped the same way: trapezoidal integration (10.9 ns), reltol 1e-3 (45.3 ns), and abstol
+1e-10 with vntol 1e-5 (45.3 ns). Every macro bench keeps its 50 ps limit, so the function bench's time per
+run is not reduced by the step limit.
+
+Trim codes one step apart in split
+----------------------------------
+
+Each trim unit held about 6 fF against some 25 fF on RBL, so at tt, 1.2 V the split rose only from 518 mV
+at code 0 to 590 mV at code 3 (``signoff sim signoff/bagrbl.toml trim --corner tt``, schematic). The unit's
+gate capacitor is now 2/1.5 um (about 25 fF) behind 0.6 um switches, and the same run gave 519, 576, 640
+and 720 mV, with the test-mode loop period 2.46, 2.69, 2.98 and 3.27 ns at tt, 1.08 V.
+
+Read energy of the first drawn core
+-----------------------------------
+
+With the first cut of the drawn sense amplifier and SE generator in the macro (52 fF and 205 fF of their own
+wiring), the energy bench at tt, 1.2 V gave 4.12 pJ against the 3 pJ limit, where the schematic gave
+2.83 pJ. The layouts therefore stay out of the macro's rows. A second cut of both cells brought their wiring
+to 41.6 and 104.8 fF, which is still far from what the energy budget allows, and was not simulated in the
+macro.

@@ -2,6 +2,7 @@
 
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -42,7 +43,23 @@ def read(waves, vdd):
 
 
 def split(waves, vdd):
-    return {"split_mv": measures.bitline_split(waves, ends_with(waves, programs.split()), vdd)}
+    schedule = ends_with(waves, programs.split())
+    return {
+        "split_mv": measures.bitline_split(waves, schedule, vdd),
+        "bitline_low_v": measures.lowest_bitline(waves, schedule),
+    }
+
+
+def trim(waves, vdd):
+    schedule = ends_with(waves, programs.trim_split())
+    figures = {}
+    for code in range(4):
+        reads = [access for access, read_code in zip(schedule.reads, schedule.codes) if read_code == code]
+        figures[f"split_mv_code{code}"] = measures.bitline_split(waves, replace(schedule, reads=reads), vdd)
+    splits = [figures[f"split_mv_code{code}"] for code in range(4)]
+    figures["code_order_errors"] = sum(1 for low, high in zip(splits, splits[1:]) if high <= low)
+    figures["bitline_low_v"] = measures.lowest_bitline(waves, schedule)
+    return figures
 
 
 def energy(waves, vdd):
@@ -58,7 +75,11 @@ def energy(waves, vdd):
 
 def wake(waves, vdd):
     schedule = ends_with(waves, programs.wake())
-    return {"wake_ns": measures.wake_time(waves, schedule.release_ns, programs.WAKE_WORD, vdd, schedule.end_ns)}
+    release = schedule.release_ns * 1e-9
+    return {
+        "wake_ns": measures.wake_time(waves, schedule.release_ns, programs.WAKE_WORD, vdd, schedule.end_ns),
+        "peak_ma": measures.peak_current(waves, "ivdd", release, release + programs.WAKE_SETTLE_NS * 1e-9) * 1e3,
+    }
 
 
 def standby(waves, vdd):
@@ -96,14 +117,25 @@ def osc(waves, vdd):
     return figures
 
 
+def modes(waves, vdd):
+    return {"errors": measures.modes_errors(waves, ends_with(waves, programs.modes()), vdd)}
+
+
+def pd_race(waves, vdd):
+    return {"errors": measures.pd_race_errors(waves, ends_with(waves, programs.pd_race()), vdd)}
+
+
 BENCHES = {
     "function": function,
     "read": read,
     "split": split,
+    "trim": trim,
     "energy": energy,
     "wake": wake,
     "standby": standby,
     "osc": osc,
+    "modes": modes,
+    "pd_race": pd_race,
 }
 
 

@@ -3,16 +3,16 @@
 
 * always-on domain
 xheader SLEEP VDDP VDD VSS aon_header
-xaon PD TM BUSY REQ TRIP VDDP SLEEP RST RST_N CLAMP TMODE QEN VDD VSS aon_ctl
+xaon PD TM BUSY REQ GO TRIP VDDP SLEEP RST RST_N CLAMP TMODE QEN CLEAR VDD VSS aon_ctl
 
 * control
 xctl CLK A0 A1 A2 A3 WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ RST RST_N TMODE TRIP RWL
++ RST RST_N TMODE TRIP RWL RBLOK
 + AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
-+ BUSY REQ WLEN PRE_N WEN RD VDDP VSS control
++ BUSY GO REQ WLEN STOP_EN PRE_N WEN RD VDDP VSS control
 
 * row decoder
-xdec AR0 AR1 AR2 AR3 WLEN RWLEN CLAMP
+xdec AR0 AR1 AR2 AR3 WLEN RWLEN STOP_N CLAMP
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP VSS decoder
 
 * replica column and sense-enable generator
@@ -21,23 +21,26 @@ xse RBL WLEN PRE_N TMODE RD RWL TRIP SE RWLEN RPRE_N RBLOK VDDP VSS se_gen
 xdiv RWLEN divrst DIV VDDP VSS div4
 xdivrst divrst TMODE VDDP VSS sg13g2_inv_1
 
+* a read's wordlines end two gates after rbl trips, ahead of the row drivers
+xstop RBL STOP_EN STOP_N VDDP VSS wl_stop
+
 * data columns
-xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR0 WEN SE RST QEN Q0 VDDP VDDA VDD VSS column
-xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR1 WEN SE RST QEN Q1 VDDP VDDA VDD VSS column
-xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR2 WEN SE RST QEN Q2 VDDP VDDA VDD VSS column
-xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR3 WEN SE RST QEN Q3 VDDP VDDA VDD VSS column
-xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR4 WEN SE RST QEN Q4 VDDP VDDA VDD VSS column
-xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR5 WEN SE RST QEN Q5 VDDP VDDA VDD VSS column
-xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR6 WEN SE RST QEN Q6 VDDP VDDA VDD VSS column
-xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR7 WEN SE RST QEN Q7 VDDP VDDA VDD VSS column
-xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR8 WEN SE RST QEN Q8 VDDP VDDA VDD VSS column
-xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR9 WEN SE RST QEN Q9 VDDP VDDA VDD VSS column
-xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR10 WEN SE RST QEN Q10 VDDP VDDA VDD VSS column
-xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR11 WEN SE RST QEN Q11 VDDP VDDA VDD VSS column
-xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR12 WEN SE RST QEN Q12 VDDP VDDA VDD VSS column
-xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR13 WEN SE RST QEN Q13 VDDP VDDA VDD VSS column
-xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR14 WEN SE RST QEN Q14 VDDP VDDA VDD VSS column
-xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR15 WEN SE RST QEN Q15 VDDP VDDA VDD VSS column
+xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR0 WEN SE CLEAR QEN Q0 VDDP VDDA VDD VSS column
+xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR1 WEN SE CLEAR QEN Q1 VDDP VDDA VDD VSS column
+xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR2 WEN SE CLEAR QEN Q2 VDDP VDDA VDD VSS column
+xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR3 WEN SE CLEAR QEN Q3 VDDP VDDA VDD VSS column
+xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR4 WEN SE CLEAR QEN Q4 VDDP VDDA VDD VSS column
+xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR5 WEN SE CLEAR QEN Q5 VDDP VDDA VDD VSS column
+xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR6 WEN SE CLEAR QEN Q6 VDDP VDDA VDD VSS column
+xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR7 WEN SE CLEAR QEN Q7 VDDP VDDA VDD VSS column
+xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR8 WEN SE CLEAR QEN Q8 VDDP VDDA VDD VSS column
+xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR9 WEN SE CLEAR QEN Q9 VDDP VDDA VDD VSS column
+xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR10 WEN SE CLEAR QEN Q10 VDDP VDDA VDD VSS column
+xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR11 WEN SE CLEAR QEN Q11 VDDP VDDA VDD VSS column
+xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR12 WEN SE CLEAR QEN Q12 VDDP VDDA VDD VSS column
+xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR13 WEN SE CLEAR QEN Q13 VDDP VDDA VDD VSS column
+xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR14 WEN SE CLEAR QEN Q14 VDDP VDDA VDD VSS column
+xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR15 WEN SE CLEAR QEN Q15 VDDP VDDA VDD VSS column
 
 * wordline wire, 17 cells at 4.0 um
 cwl0 WL0 VSS 14f

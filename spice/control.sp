@@ -1,12 +1,12 @@
 
 .subckt control CLK A0 A1 A2 A3 WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ RST RST_N TMODE TRIP RWL
++ RST RST_N TMODE TRIP RWL RBLOK
 + AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
-+ BUSY REQ WLEN PRE_N WEN RD VDDP VSS
++ BUSY GO REQ WLEN STOP_EN PRE_N WEN RD VDDP VSS
 
 * clock edge and buffer
-xedge CLK RST TMODE clki REQ VDDP VSS ctl_edge
-xclkbuf clkb clki VDDP VSS sg13g2_buf_4
+xedge CLK RST TMODE RWL RBLOK clki REQ VDDP VSS ctl_edge
+xclkbuf clkb clki VDDP VSS sg13g2_buf_8
 * register clock spine past 22 flops, about 150 um
 cclkb clkb VSS 30f
 
@@ -38,13 +38,16 @@ xrd15 DR15 clkd D15 RST_N VDDP VSS sg13g2_dfrbpq_1
 * the dummy flop sits with the input registers, so BUSY cannot rise before they have switched
 xtie one VDDP VSS sg13g2_tiehi
 xrgo go clkb one gorst_n VDDP VSS sg13g2_dfrbpq_1
-xacc go done RST BUSY gorst_n VDDP VSS access_latch
+xacc go done RST TMODE BUSY gorst_n VDDP VSS access_latch
 xwdly TRIP wer done VDDP VSS ctl_wdly
 
 * wordline enable
 xwlen BUSY done WLEN VDDP VSS ctl_wlen
 * wlen runs to the low predecoder and the replica row, about 60 um
 cwlen WLEN VSS 12f
+
+* read stop enable; writes and test mode keep their wordlines to the end
+xstopen STOP_EN RD tmode_n VDDP VSS sg13g2_and2_1
 
 * precharge off from BUSY until the replica wordline is low again
 xtmn tmode_n TMODE VDDP VSS sg13g2_inv_1

@@ -1,4 +1,4 @@
-.subckt decoder A0 A1 A2 A3 WLEN RWLEN CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP VSS
+.subckt decoder A0 A1 A2 A3 WLEN RWLEN STOP_N CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDP VSS
 
 * address complements
 xinv0 A0_N A0 VDDP VSS sg13g2_inv_1
@@ -29,27 +29,30 @@ cph1 PH1 VSS 2.1f
 cph2 PH2 VSS 2.1f
 cph3 PH3 VSS 2.1f
 
+* stop_n comes back from the replica column, 68 um, and runs down the decoder, 44 um
+cstop STOP_N VSS 22f
+
 * row drivers
-xrow0 PL0 PH0 CLAMP WL0 VDDP VSS rowdrv
-xrow1 PL1 PH0 CLAMP WL1 VDDP VSS rowdrv
-xrow2 PL2 PH0 CLAMP WL2 VDDP VSS rowdrv
-xrow3 PL3 PH0 CLAMP WL3 VDDP VSS rowdrv
-xrow4 PL0 PH1 CLAMP WL4 VDDP VSS rowdrv
-xrow5 PL1 PH1 CLAMP WL5 VDDP VSS rowdrv
-xrow6 PL2 PH1 CLAMP WL6 VDDP VSS rowdrv
-xrow7 PL3 PH1 CLAMP WL7 VDDP VSS rowdrv
-xrow8 PL0 PH2 CLAMP WL8 VDDP VSS rowdrv
-xrow9 PL1 PH2 CLAMP WL9 VDDP VSS rowdrv
-xrow10 PL2 PH2 CLAMP WL10 VDDP VSS rowdrv
-xrow11 PL3 PH2 CLAMP WL11 VDDP VSS rowdrv
-xrow12 PL0 PH3 CLAMP WL12 VDDP VSS rowdrv
-xrow13 PL1 PH3 CLAMP WL13 VDDP VSS rowdrv
-xrow14 PL2 PH3 CLAMP WL14 VDDP VSS rowdrv
-xrow15 PL3 PH3 CLAMP WL15 VDDP VSS rowdrv
+xrow0 PL0 PH0 CLAMP STOP_N WL0 VDDP VSS rowdrv
+xrow1 PL1 PH0 CLAMP STOP_N WL1 VDDP VSS rowdrv
+xrow2 PL2 PH0 CLAMP STOP_N WL2 VDDP VSS rowdrv
+xrow3 PL3 PH0 CLAMP STOP_N WL3 VDDP VSS rowdrv
+xrow4 PL0 PH1 CLAMP STOP_N WL4 VDDP VSS rowdrv
+xrow5 PL1 PH1 CLAMP STOP_N WL5 VDDP VSS rowdrv
+xrow6 PL2 PH1 CLAMP STOP_N WL6 VDDP VSS rowdrv
+xrow7 PL3 PH1 CLAMP STOP_N WL7 VDDP VSS rowdrv
+xrow8 PL0 PH2 CLAMP STOP_N WL8 VDDP VSS rowdrv
+xrow9 PL1 PH2 CLAMP STOP_N WL9 VDDP VSS rowdrv
+xrow10 PL2 PH2 CLAMP STOP_N WL10 VDDP VSS rowdrv
+xrow11 PL3 PH2 CLAMP STOP_N WL11 VDDP VSS rowdrv
+xrow12 PL0 PH3 CLAMP STOP_N WL12 VDDP VSS rowdrv
+xrow13 PL1 PH3 CLAMP STOP_N WL13 VDDP VSS rowdrv
+xrow14 PL2 PH3 CLAMP STOP_N WL14 VDDP VSS rowdrv
+xrow15 PL3 PH3 CLAMP STOP_N WL15 VDDP VSS rowdrv
 
 * replica row, same gates as a data row
 xreplow VDDP VDDP RWLEN RPL VDDP VSS pdec3
 * replica predecode line drawn as long as a low line, so rwl tracks the data wordlines
 crpl RPL VSS 8.3f
-xreprow RPL VDDP CLAMP RWL VDDP VSS rowdrv
+xreprow RPL VDDP CLAMP STOP_N RWL VDDP VSS rowdrv
 .ends

@@ -233,3 +233,36 @@ def test_retention_known_answer_and_one_lost_cell():
     assert measures.retention_errors(cell_table(words, flip=(3, 7)), words, VDD) == 1
     with pytest.raises(VoidFigure):
         measures.retention_errors(cell_table(words), {}, VDD)
+
+
+def test_lowest_bitline_known_answer_in_either_order():
+    schedule = split_program()
+    dips = [0.3 + 0.02 * column for column in range(16)]
+    for order in (dips, dips[::-1]):
+        waves = split_waves(schedule, order)
+        lowest = measures.lowest_bitline(waves, schedule)
+        assert lowest == pytest.approx(VDD - max(order), abs=0.02)
+
+
+def test_lowest_bitline_voids_without_reads_or_samples():
+    schedule = split_program()
+    waves = split_waves(schedule, [0.2] * 16)
+    with pytest.raises(VoidFigure):
+        measures.lowest_bitline(waves, Program(5.0).finish())
+    late = Program(5.0)
+    late.wait(500.0)
+    late.preset(6, 0x5555)
+    late.read(6)
+    with pytest.raises(VoidFigure):
+        measures.lowest_bitline(waves, late.finish())
+
+
+def test_peak_current_known_answer_in_either_order():
+    time = grid(20e-9)
+    pulse = 1e-3 * np.exp(-((time - 5e-9) / 0.5e-9) ** 2) + 3e-3 * np.exp(-((time - 12e-9) / 0.5e-9) ** 2)
+    waves = Waves(["time", "ivdd", "reversed"], np.column_stack([time, pulse, pulse[::-1]]))
+    assert measures.peak_current(waves, "ivdd", 0, 20e-9) == pytest.approx(3e-3, rel=0.01)
+    assert measures.peak_current(waves, "reversed", 0, 20e-9) == pytest.approx(3e-3, rel=0.01)
+    assert measures.peak_current(waves, "ivdd", 0, 8e-9) == pytest.approx(1e-3, rel=0.01)
+    with pytest.raises(VoidFigure):
+        measures.peak_current(waves, "ivdd", 30e-9, 40e-9)

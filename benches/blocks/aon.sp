@@ -3,7 +3,6 @@
 .include sg13g2_stdcell.spice
 .include ../../build/netlist/leaves.spice
 .param vdd=1.2
-.temp 25
 .csparam supply={vdd}
 
 * vdd ramps up with pd held high
@@ -25,7 +24,7 @@ xdrvreq req req_in vddp 0 sg13g2_inv_1
 xdrvtrip trip trip_in vddp 0 sg13g2_inv_1
 
 xheader sleep vddp vdd 0 aon_header
-xctl pd tm busy req trip vddp sleep rst rst_n clamp tmode qen vdd 0 aon_ctl
+xctl pd tm busy req 0 trip vddp sleep rst rst_n clamp tmode qen clear vdd 0 aon_ctl
 
 * output loads
 crst rst 0 100f

@@ -4,7 +4,6 @@
 .include ../../build/netlist/leaves.spice
 .include ../../spice/column.sp
 .param vdd=1.2
-.temp 25
 .option num_threads=1
 
 vdd vdd 0 {vdd}

@@ -4,7 +4,6 @@
 .include ../../build/netlist/leaves.spice
 .include ../../spice/decoder.sp
 .param vdd=1.2
-.temp 25
 .csparam supply={vdd}
 
 * 16 data cells and one replica cell, two pass gates each, plus the wordline wire
@@ -72,7 +71,7 @@ xdrvrwlen rwlen rwlen_n vddp 0 sg13g2_inv_2
 vclamp clamp_n 0 {vdd}
 xdrvclamp clamp clamp_n vdd 0 sg13g2_inv_1
 
-xdut a0 a1 a2 a3 wlen rwlen clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddp 0 decoder
+xdut a0 a1 a2 a3 wlen rwlen vddp clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddp 0 decoder
 xload0 wl0 0 wlload
 xload1 wl1 0 wlload
 xload2 wl2 0 wlload
@@ -114,7 +113,7 @@ foreach a 0 5 10 15 6 9
   let fall_ps = fall_delay*1e12
   let rise_time_ps = rise_time*1e12
   let fall_time_ps = fall_time*1e12
-  echo "address $a: wlen_to_wl_rise_ps = $&rise_ps wlen_to_wl_fall_ps = $&fall_ps wl_rise_time_ps = $&rise_time_ps wl_fall_time_ps = $&fall_time_ps"
+  echo "address $a: delay rise $&rise_ps ps, fall $&fall_ps ps; edge rise $&rise_time_ps ps, fall $&fall_time_ps ps"
   if rise_delay > worst_rise
     let worst_rise = rise_delay
   end

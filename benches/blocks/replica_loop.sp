@@ -4,7 +4,6 @@ replica loop: trip delay, test-mode period and start-up at every trim code
 .include ../../build/netlist/leaves.spice
 .include ../../spice/replica.sp
 .param vdd=1.2
-.temp 25
 .param code=2
 .option num_threads=1
 

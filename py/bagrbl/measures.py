@@ -119,6 +119,23 @@ def bitline_split(waves, schedule, vdd, columns=16):
     return smallest * 1e3
 
 
+def lowest_bitline(waves, schedule, columns=16):
+    """Lowest level any data bitline reaches from a read's clock edge to the next edge."""
+    lowest = None
+    for access in schedule.reads:
+        start = access.clk_ns * 1e-9
+        mask = (waves.time >= start) & (waves.time <= start + schedule.period_ns * 1e-9)
+        if not np.any(mask):
+            raise VoidFigure(f"nothing simulated after the read at {access.clk_ns} ns")
+        for column in range(columns):
+            for name in (f"bl{column}", f"blb{column}"):
+                level = float(np.min(waves[name][mask]))
+                lowest = level if lowest is None else min(lowest, level)
+    if lowest is None:
+        raise VoidFigure("no read in the schedule")
+    return lowest
+
+
 def wake_time(waves, release_ns, expected, vdd, end_ns):
     """From PD falling to Q holding the expected word for good."""
     release = waves.crossing("pd", vdd / 2, (release_ns - 1.0) * 1e-9, (release_ns + 1.0) * 1e-9, rising=False)
@@ -187,6 +204,14 @@ def energy(waves, supplies, start, stop):
     return total
 
 
+def peak_current(waves, name, start, stop):
+    """Largest current drawn between start and stop."""
+    mask = (waves.time >= start) & (waves.time <= stop)
+    if not np.any(mask):
+        raise VoidFigure(f"nothing simulated between {start:.3g} and {stop:.3g} s")
+    return float(np.max(waves[name][mask]))
+
+
 def rising_edges(waves, name, level, start, stop):
     """Every rising crossing of level between start and stop."""
     edges = []
@@ -205,3 +230,142 @@ def periods(waves, name, level, start, stop):
     if len(edges) < 3:
         raise VoidFigure(f"{name} made fewer than three edges between {start:.3g} and {stop:.3g} s")
     return edges, float(np.mean(np.diff(edges)))
+
+
+MODES_SPLIT_FRACTION = 0.8
+RUNT_NS = 0.5
+ACCESS_START_NS = 3.0
+
+
+def split_at(waves, time, expected, columns=16):
+    """Smallest bitline split of a word at time, signed so a wrong side is negative."""
+    smallest = None
+    for column in range(columns):
+        high = waves.at(f"bl{column}", time)
+        low = waves.at(f"blb{column}", time)
+        split = high - low if (expected >> column) & 1 else low - high
+        smallest = split if smallest is None else min(smallest, split)
+    return smallest
+
+
+def pulses(waves, name, level, start=None, stop=None):
+    """(rise, fall) of every high pulse of a vector; a pulse still high at the end falls at the end."""
+    start = waves.time[0] if start is None else start
+    stop = waves.end if stop is None else stop
+    found = []
+    after = start
+    while True:
+        rise = waves.crossing(name, level, after, stop)
+        if rise is None:
+            return found
+        fall = waves.crossing(name, level, rise, stop, rising=False)
+        found.append((rise, stop if fall is None else fall))
+        if fall is None:
+            return found
+        after = fall
+
+
+def access_split(waves, start, stop, expected, vdd):
+    """Split at the first SE rise after an access starts, or None when SE does not fire."""
+    fired = waves.crossing("se", vdd / 2, start, stop)
+    if fired is None:
+        return None
+    return split_at(waves, fired, expected)
+
+
+def modes_errors(waves, schedule, vdd):
+    """Wrong or unchecked outcomes of the mode-change cases: bits of Q, and accesses that are
+    dropped, run in test mode, started from a runt clock or read with a short split."""
+    if waves.end < (schedule.end_ns - 0.5) * 1e-9:
+        raise VoidFigure("the run ended before the schedule")
+    level = vdd / 2
+    period = schedule.period_ns
+    runs = schedule.reads + schedule.writes + schedule.unstrobed
+    edges = [access.clk_ns for access in runs + schedule.early + schedule.ignored]
+    errors = 0
+
+    # data of every read
+    for access in schedule.reads:
+        word, unknown = word_at(waves, (access.clk_ns + period - 0.25) * 1e-9, vdd)
+        errors += bit_errors(word, unknown, access.expected)
+
+    # q held at given times
+    for time_ns, expected in schedule.holds:
+        word, unknown = word_at(waves, time_ns * 1e-9, vdd)
+        errors += bit_errors(word, unknown, expected)
+
+    # q cleared after test mode
+    for time_ns in schedule.cleared:
+        word, unknown = word_at(waves, time_ns * 1e-9, vdd)
+        errors += bit_errors(word, unknown, 0)
+
+    # reference split of a plain read
+    reference = schedule.reference
+    start = reference.clk_ns * 1e-9
+    normal = access_split(waves, start, start + period * 1e-9, reference.expected, vdd)
+    if normal is None or normal <= 0:
+        raise VoidFigure(f"the reference read at {reference.clk_ns} ns gave no split")
+    least = MODES_SPLIT_FRACTION * normal
+
+    # reads after test mode: full split
+    for access in schedule.after_tm:
+        start = access.clk_ns * 1e-9
+        split = access_split(waves, start, start + period * 1e-9, access.expected, vdd)
+        if split is None or split < least:
+            errors += 1
+
+    # an edge right after test mode: ignored with q at 0, or a whole read
+    busy = pulses(waves, "busy", level)
+    for access in schedule.early:
+        start = access.clk_ns * 1e-9
+        strobe = start + (period - 0.25) * 1e-9
+        taken = [rise for rise, _ in busy if start < rise < start + ACCESS_START_NS * 1e-9]
+        if taken:
+            split = access_split(waves, taken[0], strobe, access.expected, vdd)
+            if split is None or split < least:
+                errors += 1
+            word, unknown = word_at(waves, strobe, vdd)
+            errors += bit_errors(word, unknown, access.expected)
+        else:
+            word, unknown = word_at(waves, strobe, vdd)
+            errors += bit_errors(word, unknown, 0)
+
+    # test mode entered each time
+    for rise, fall in schedule.test_modes:
+        if waves.at("tmode", (fall - 0.2) * 1e-9) < level:
+            errors += 1
+
+    # every access: from a scheduled edge, a whole clock, outside test mode
+    clocks = pulses(waves, "clki", level)
+    for rise, fall in busy:
+        if not any(edge * 1e-9 < rise < (edge + ACCESS_START_NS) * 1e-9 for edge in edges):
+            errors += 1
+            continue
+        before = [clock for clock in clocks if clock[0] < rise]
+        if not before or before[-1][1] - before[-1][0] < RUNT_NS * 1e-9:
+            errors += 1
+            continue
+        time = waves.time
+        inside = (time >= rise) & (time <= fall)
+        if np.any(waves["tmode"][inside] > level) or waves.at("tmode", rise) > level:
+            errors += 1
+    return errors
+
+
+def pd_race_errors(waves, schedule, vdd, strobe_after_ns=2.75):
+    """1 when the word read after the wake is neither the old nor the new one, whole; void when PD
+    did not rise near the write or the macro did not sleep."""
+    if waves.end < (schedule.end_ns - 0.5) * 1e-9:
+        raise VoidFigure("the run ended before the schedule")
+    edge = schedule.sweep_edge_ns * 1e-9
+    rise = waves.crossing("pd", vdd / 2, edge - 1.0e-9, edge + 1.5e-9)
+    if rise is None:
+        raise VoidFigure("PD did not rise near the write")
+    release = schedule.release_ns * 1e-9
+    if waves.crossing("sleep", vdd / 2, rise, release + 0.5e-9) is None and waves.at("sleep", release) < vdd / 2:
+        raise VoidFigure("the macro did not sleep")
+    read = schedule.reads[-1]
+    word, unknown = word_at(waves, (read.clk_ns + strobe_after_ns) * 1e-9, vdd)
+    if unknown or word not in (schedule.old_word, schedule.new_word):
+        return 1
+    return 0

@@ -1,10 +1,10 @@
 """The access sequences of each testbench; the post-processing rebuilds the same schedule to check it."""
 
-from .stim import Program, WORD_MASK, checkerboard
+from .stim import Program, Read, Schedule, WORD_MASK, checkerboard
 
 FUNCTION_PERIOD_NS = 5.0
 WAKE_SETTLE_NS = 10.0
-SLEEP_NS = 30.0
+SLEEP_NS = 15.0
 
 
 def function(walking_one):
@@ -53,6 +53,22 @@ def split():
     program.wake(WAKE_SETTLE_NS)
     program.read(6)
     program.read(9)
+    return program.finish()
+
+
+def trim_split():
+    """The split bench's two reads at each trim code, lightest load first."""
+    program = Program(ACCESS_PERIOD_NS)
+    program.preset(6, checkerboard(0))
+    program.preset(9, checkerboard(0) ^ WORD_MASK)
+    program.wake(WAKE_SETTLE_NS)
+    schedule = program.schedule
+    schedule.codes = []
+    for code in range(4):
+        schedule.set(program.time_ns, TRIM0=code & 1, TRIM1=code >> 1)
+        for address in (6, 9):
+            program.read(address)
+            schedule.codes.append(code)
     return program.finish()
 
 
@@ -110,7 +126,7 @@ def standby():
 
 
 OSC_FIRST_WINDOW_NS = 22.0
-OSC_WINDOW_NS = 16.0
+OSC_WINDOW_NS = 20.0
 
 
 def osc():
@@ -132,14 +148,164 @@ def osc():
     return schedule
 
 
+MODES_WORDS = {3: 0x1234, 5: 0xFFFF, 10: 0x3C5A, 12: 0x0000}
+MODES_WRITE = (12, 0xA5A5)
+MODES_TM_NS = 9.0
+MODES_EARLY_EDGE_NS = 0.6
+MODES_SHORT_CYCLE_NS = 1.8
+MODES_PD_AFTER_EDGE_NS = 0.85
+MODES_SLEEP_NS = 5.0
+MODES_TM_BEFORE_EDGE_NS = 0.1
+
+
+def modes():
+    """Mode changes at awkward moments: Q after test mode, an edge right after test mode, PD against a
+    pending access, TM just ahead of an edge. Each check is listed on the schedule for the post-processing."""
+    program = Program(ACCESS_PERIOD_NS)
+    for address, word in MODES_WORDS.items():
+        program.preset(address, word)
+    schedule = program.schedule
+    period = ACCESS_PERIOD_NS
+    half = period / 2
+    schedule.cleared = []
+    schedule.early = []
+    schedule.after_tm = []
+    schedule.ignored = []
+    schedule.test_modes = []
+    schedule.holds = []
+    schedule.unstrobed = []
+    program.wake(WAKE_SETTLE_NS)
+
+    # reference read for the split, then Q set to all ones
+    program.read(10)
+    schedule.reference = schedule.reads[-1]
+    # q is strobed ahead of test mode, which forces it low
+    edge = program.read(5)
+    schedule.unstrobed.append(schedule.reads.pop())
+    schedule.holds.append((edge + 2.25, MODES_WORDS[5]))
+
+    # test mode; the early edge may be ignored or read, and Q must read 0 before any read completes
+    start = program.time_ns
+    schedule.set(start, CLK=0, A0=0, A1=1, A2=0, A3=1)
+    schedule.set(start, TM=1)
+    tm_fall = start + MODES_TM_NS
+    schedule.set(tm_fall, TM=0)
+    schedule.test_modes.append((start, tm_fall))
+    early = tm_fall + MODES_EARLY_EDGE_NS
+    schedule.set(early, CLK=1)
+    schedule.cleared.append(tm_fall + 1.5)
+    schedule.early.append(Read(early, 10, MODES_WORDS[10]))
+    schedule.set(early + half, CLK=0)
+    edge = early + period
+    schedule.set(edge, CLK=1)
+    schedule.reads.append(Read(edge, 10, MODES_WORDS[10]))
+    schedule.after_tm.append(schedule.reads[-1])
+    program.last_read = MODES_WORDS[10]
+    program.time_ns = edge + half
+
+    # a write edge after BUSY falls but while TRIP is high, then PD between the end of REQ and BUSY
+    first = program.read(5)
+    schedule.unstrobed.append(schedule.reads.pop())
+    address, word = MODES_WRITE
+    second = first + MODES_SHORT_CYCLE_NS
+    bits = {f"D{i}": (word >> i) & 1 for i in range(16)}
+    address_bits = {f"A{i}": (address >> i) & 1 for i in range(4)}
+    schedule.set(first + MODES_SHORT_CYCLE_NS / 2, CLK=0, WE=1, **address_bits, **bits)
+    schedule.set(second, CLK=1)
+    program.memory[address] = word
+    schedule.writes.append(Read(second, address, program.last_read))
+    program.time_ns = second + half
+    schedule.set(program.time_ns, CLK=0, WE=0)
+    program.sleep(MODES_PD_AFTER_EDGE_NS, MODES_SLEEP_NS, second)
+    program.wait(WAKE_SETTLE_NS)
+    program.read(address)
+
+    # TM just ahead of a read edge; the edge must be ignored whole, or run whole before test mode
+    start = program.time_ns
+    schedule.set(start, CLK=0, A0=1, A1=1, A2=0, A3=0)
+    edge = start + half
+    schedule.set(edge - MODES_TM_BEFORE_EDGE_NS, TM=1)
+    schedule.set(edge, CLK=1)
+    schedule.ignored.append(Read(edge, 3, MODES_WORDS[3]))
+    schedule.set(edge + half, CLK=0)
+    tm_fall = edge + MODES_TM_NS - half
+    schedule.set(tm_fall, TM=0)
+    schedule.test_modes.append((edge - MODES_TM_BEFORE_EDGE_NS, tm_fall))
+    program.time_ns = tm_fall + 2.0
+    program.read(3)
+    schedule.after_tm.append(schedule.reads[-1])
+    return program.finish()
+
+
+PD_RACE_OLD = (7, 0x0FF0)
+PD_RACE_NEW = 0xC3A5
+PD_RACE_SETTLE_NS = 8.0
+PD_RACE_SLEEP_END_NS = 6.0
+
+
+class SweptSchedule(Schedule):
+    """A schedule whose PD rise is the deck parameter pd_ns, in ns after the edge at sweep_edge_ns."""
+
+    def pwl_sources(self, edge_ns=0.08, prefix="s_"):
+        lines = super().pwl_sources(edge_ns, prefix).splitlines()
+        name = f"v{prefix}pd "
+        start = f"{{({self.sweep_edge_ns}+pd_ns)*1e-9}}"
+        stop = f"{{({self.sweep_edge_ns}+pd_ns+{edge_ns})*1e-9}}"
+        points = [
+            "0 {vdd}", f"{self.wake_ns:.4f}n {{vdd}}", f"{self.wake_ns + edge_ns:.4f}n 0",
+            f"{start} 0", f"{stop} {{vdd}}",
+            f"{self.release_ns:.4f}n {{vdd}}", f"{self.release_ns + edge_ns:.4f}n 0",
+        ]
+        source = [f"{name}{prefix}pd 0 pwl(", "+ " + " ".join(points[:4]), "+ " + " ".join(points[4:]) + ")"]
+        return "\n".join(_without_continuations(lines, name) + source) + "\n"
+
+
+def _without_continuations(lines, name):
+    """Drops the source starting with name and its continuation lines."""
+    kept = []
+    dropping = False
+    for line in lines:
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = line.startswith(name)
+        if not dropping:
+            kept.append(line)
+    return kept
+
+
+def pd_race():
+    """A write whose clock edge races PD, then a wake and a read of the word: old or new, never a mix."""
+    program = Program(ACCESS_PERIOD_NS)
+    address, old = PD_RACE_OLD
+    program.preset(address, old)
+    swept = SweptSchedule(program.schedule.period_ns)
+    swept.__dict__.update(program.schedule.__dict__)
+    program.schedule = swept
+    swept.wake_ns = program.time_ns
+    program.wake(PD_RACE_SETTLE_NS)
+    edge = program.write(address, PD_RACE_NEW)
+    swept.sweep_edge_ns = edge
+    swept.release_ns = edge + PD_RACE_SLEEP_END_NS
+    program.time_ns = max(program.time_ns, swept.release_ns) + PD_RACE_SETTLE_NS
+    program.read(address)
+    swept.old_word = old
+    swept.new_word = PD_RACE_NEW
+    return program.finish(tail_ns=0.5)
+
+
 def all_schedules():
     return {
         "function": function(walking_one=False),
         "function_walk": function(walking_one=True),
         "read": read(),
         "split": split(),
+        "trim": trim_split(),
         "energy": energy(),
         "wake": wake(),
         "standby": standby(),
         "osc": osc(),
+        "modes": modes(),
+        "pd_race": pd_race(),
     }

@@ -1,0 +1,772 @@
+# run with: magic -dnull -noconsole -rcfile <ihp-sg13g2.magicrc> layout/core.tcl
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cd $out
+drc off
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+
+# a cell left on disk by an earlier run would be painted over, so start empty
+proc fresh {cell} {
+    file delete -force $cell.mag
+    load $cell
+}
+
+proc fit {value} { expr {round($value * 200) / 200.0} }
+
+# metal2 pads run along a track (h) or along a stub (v)
+proc m2pad {x y along {reach 0.15}} {
+    if {$along eq "h"} {
+        rect m2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    } else {
+        rect m2 [expr {$x - 0.1}] [expr {$y - $reach}] [expr {$x + 0.1}] [expr {$y + $reach}]
+    }
+}
+
+proc via1 {x y {along v}} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    m2pad $x $y $along
+    rect v1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2 {x y {along v}} {
+    m2pad $x $y $along
+    rect m3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect v2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect m4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect v3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# row cells
+# NMOS row at the bottom, PMOS row on top, one horizontal metal2 track per net
+# in the channel between them.  NMOS terminals rise on metal1, PMOS terminals
+# drop on metal3, so the two rows never meet on one layer.  Every device is
+# drawn alone, source to the left unless flipped, and fingers are separate devices.
+
+proc expand {devices {share 0}} {
+    set result {}
+    foreach device $devices {
+        lassign $device name s g d w l nf flip
+        if {$name eq "skip"} { lappend result $device; continue }
+        if {$nf eq ""} { set nf 1 }
+        if {$flip eq "flip"} { lassign [list $d $s] s d }
+        for {set finger 0} {$finger < $nf} {incr finger} {
+            if {$share && $finger % 2} {
+                lappend result [list $name $d $g $s [fit [expr {double($w) / $nf}]] $l]
+            } else {
+                lappend result [list $name $s $g $d [fit [expr {double($w) / $nf}]] $l]
+            }
+        }
+    }
+    return $result
+}
+
+proc row_cell {cell ports nrail prail nrow prow {edge_nets {}} {order {}} {options {}}} {
+    global port_at
+    fresh $cell
+    set share [expr {[dict exists $options share] ? [dict get $options share] : 0}]
+    set nrow [expand $nrow $share]
+    set prow [expand $prow $share]
+    set strap 0.3
+    set track_pitch [expr {[dict exists $options pitch] ? [dict get $options pitch] : 0.42}]
+
+    # columns of each device
+    set wide(n) 0.0
+    set wide(p) 0.0
+    foreach side {n p} devices [list $nrow $prow] {
+        set x 0.8
+        set placed {}
+        set previous {}
+        foreach device $devices {
+            lassign $device name s g d w l
+            if {$name eq "skip"} { set x [expr {$x + $s}]; set previous {}; continue }
+
+            # with sharing on, a device turns to abut its left neighbour on a common net
+            if {$share && $previous ne {}} {
+                lassign $previous last_net last_x
+                if {$d eq $last_net && $s ne $last_net} { lassign [list $d $s] s d }
+                if {$s eq $last_net} { set x $last_x }
+            }
+            set pitch [fit [expr {max(0.46, 0.22 + $l / 2.0)}]]
+            set xs [fit $x]
+            set xg [fit [expr {$x + $pitch}]]
+            set xd [fit [expr {$x + 2 * $pitch}]]
+            # fingers of one device take their gate through the first finger's contact
+            set follow 0
+            if {$share && $previous ne {} && [lindex $previous 2] eq $name
+                    && [lindex $previous 3] eq $g && $xs == [lindex $previous 1]} {
+                set follow 1
+            }
+            lappend placed [list $xs $xg $xd $s $g $d $w $l $follow]
+            set wide($side) [expr {max($wide($side), max($w, 0.3))}]
+            set x [expr {$xd + 0.15 + 0.25 + 0.15}]
+            set previous [list $d $xd $name $g]
+        }
+        set rows($side) $placed
+        set end($side) $x
+    }
+    set width [fit [expr {max($end(n), $end(p)) + 0.4}]]
+    if {[dict exists $options width]} { set width [expr {max($width, [dict get $options width])}] }
+
+    # channel terminals of each net
+    set reach [dict create]
+    foreach side {n p} rail [list $nrail $prail] {
+        foreach device $rows($side) {
+            lassign $device xs xg xd s g d w l follow
+            foreach x [list $xs $xd $xg] net [list $s $d $g] kind {sd sd g} {
+                if {$kind eq "sd" && $net eq $rail} continue
+                if {$kind eq "g" && $follow} continue
+                dict lappend reach $net [list $side $x]
+            }
+        }
+    }
+    foreach net [dict keys $reach] {
+        if {$net eq $nrail || $net eq $prail} { dict lappend reach $net [list strap $strap] }
+    }
+    foreach net $ports {
+        if {![dict exists $reach $net] && $net ne $nrail && $net ne $prail} {
+            error "$cell: port $net has no terminal"
+        }
+    }
+    foreach net $edge_nets { dict lappend reach $net [list edge 0.15] }
+    set taps [expr {[dict exists $options taps] ? [dict get $options taps] : {}}]
+    foreach tap $taps { dict lappend reach [lindex $tap 0] [list tap [lindex $tap 1]] }
+
+    # tracks in the given order, or by left edge
+    set spans {}
+    dict for {net points} $reach {
+        set xs [lmap point $points {lindex $point 1}]
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $left + 0.75)}]
+
+        # short tracks left of a mirror axis grow leftwards, to keep the halves alike
+        if {[dict exists $options middle] && [tcl::mathfunc::max {*}$xs] < [dict get $options middle]} {
+            set right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+            set left [expr {min($left, $right - 0.75)}]
+        }
+        lappend spans [list $net $left $right]
+    }
+    set spans [lsort -real -index 1 $spans]
+    set last {}
+    foreach group $order {
+        set index [llength $last]
+        lappend last -1e9
+        foreach net $group {
+            set span [lsearch -inline -index 0 $spans $net]
+            if {$span eq ""} { error "$cell: $net has no terminal" }
+            lassign $span net left right
+            if {$left < [lindex $last $index] + 0.21} { error "$cell: $net overlaps its track" }
+            lset last $index $right
+            set track_of($net) $index
+            set span_of($net) [list $left $right]
+        }
+    }
+    if {[dict exists $options pull]} {
+        # each net goes to the free track nearest the height that its NMOS and
+        # PMOS terminals pull it to, which shortens the rises and drops
+        set count 0
+        foreach span $spans {
+            lassign $span net left right
+            set track -1
+            for {set index 0} {$index < $count} {incr index} {
+                if {$left >= [lindex $last $index] + 0.21} { set track $index; break }
+            }
+            if {$track < 0} { incr count; lappend last $right } else { lset last $track $right }
+        }
+        set ranked {}
+        foreach span $spans {
+            set net [lindex $span 0]
+            set sum 0.0
+            set points [dict get $reach $net]
+            foreach point $points {
+                set sum [expr {$sum + [dict get {n 0.0 p 1.0 strap 0.5 edge 0.5 tap 0.5} [lindex $point 0]]}]
+            }
+            lappend ranked [list $net [expr {$sum / [llength $points]}]]
+        }
+        for {set index 0} {$index < $count} {incr index} { set used($index) {} }
+        foreach item [lsort -real -index 1 $ranked] {
+            lassign $item net pull
+            lassign [lsearch -inline -index 0 $spans $net] net left right
+            set want [expr {round($pull * ($count - 1))}]
+            set track -1
+            for {set step 0} {$step < 2 * $count && $track < 0} {incr step} {
+                set index [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+                if {$index < 0 || $index >= $count} continue
+                set free 1
+                foreach interval $used($index) {
+                    lassign $interval a b
+                    if {$left < $b + 0.21 && $right > $a - 0.21} { set free 0; break }
+                }
+                if {$free} { set track $index }
+            }
+            if {$track < 0} { set track $count; set used($count) {}; incr count }
+            lappend used($track) [list $left $right]
+            set track_of($net) $track
+            set span_of($net) [list $left $right]
+        }
+        set last [lrepeat $count 0]
+    }
+    foreach span $spans {
+        lassign $span net left right
+        if {[info exists track_of($net)]} continue
+        lassign $span net left right
+        set track -1
+        for {set index 0} {$index < [llength $last]} {incr index} {
+            if {$left >= [lindex $last $index] + 0.21} { set track $index; break }
+        }
+        if {$track < 0} { set track [llength $last]; lappend last $right } else { lset last $track $right }
+        set track_of($net) $track
+        set span_of($net) [list $left $right]
+    }
+    set tracks [llength $last]
+
+    # heights
+    set yt [fit [expr {0.66 + $wide(n)}]]
+    if {$nrow eq {}} { set yt -0.45 }
+    set y0 [expr {$yt + 0.6}]
+    set ytop [expr {$y0 + $track_pitch * ($tracks - 1)}]
+    set yv [fit [expr {$ytop + 0.75}]]
+    set yb [fit [expr {$yv + 0.6}]]
+    set ytap [fit [expr {$yb + $wide(p) + 0.35}]]
+    set height [fit [expr {$ytap + 0.54}]]
+
+    # a supply rail shared with a flipped cell above is cut down to its tap row
+    if {[dict exists $options rail] && [dict get $options rail] eq "short"} {
+        set height [fit [expr {$ytap + 0.32}]]
+    }
+
+    # nmos row
+    if {$nrow ne {}} {
+        rect m1 0 0 $width 0.34
+        rect psd $strap 0.02 [expr {$width - $strap}] 0.32
+        rect psc 0.37 0.09 [expr {$width - 0.37}] 0.25
+    }
+    foreach device $rows(n) {
+        lassign $device xs xg xd s g d w l follow
+        set wc [expr {max($w, 0.3)}]
+        rect ndiff [expr {$xs - 0.15}] [expr {$yt - $w}] [expr {$xd + 0.15}] $yt
+        foreach x [list $xs $xd] net [list $s $d] {
+            rect ndiff [expr {$x - 0.15}] [expr {$yt - $wc}] [expr {$x + 0.15}] $yt
+            rect ndc [expr {$x - 0.08}] [expr {$yt - $wc + 0.07}] [expr {$x + 0.08}] [expr {$yt - 0.07}]
+            if {$net eq $nrail} {
+                rect m1 [expr {$x - 0.08}] 0.2 [expr {$x + 0.08}] [expr {$yt - 0.02}]
+            } else {
+                set ty [expr {$y0 + $track_pitch * $track_of($net)}]
+                rect m1 [expr {$x - 0.08}] [expr {$yt - $wc + 0.02}] [expr {$x + 0.08}] $ty
+                via1 $x $ty h
+            }
+        }
+        rect poly [expr {$xg - $l / 2.0}] [expr {$yt - $w - 0.18}] [expr {$xg + $l / 2.0}] [expr {$yt + 0.18}]
+        if {$follow} {
+            rect poly [expr {2 * $xs - $xg - 0.15}] [expr {$yt + 0.07}] [expr {$xg + 0.15}] [expr {$yt + 0.37}]
+            continue
+        }
+        rect poly [expr {$xg - 0.15}] [expr {$yt + 0.07}] [expr {$xg + 0.15}] [expr {$yt + 0.37}]
+        rect pc [expr {$xg - 0.08}] [expr {$yt + 0.14}] [expr {$xg + 0.08}] [expr {$yt + 0.3}]
+        set ty [expr {$y0 + $track_pitch * $track_of($g)}]
+        rect m1 [expr {$xg - 0.08}] [expr {$yt + 0.09}] [expr {$xg + 0.08}] $ty
+        via1 $xg $ty h
+    }
+
+    # pmos row
+    if {$prow ne {}} {
+        rect nwell 0 [expr {$yb - 0.31}] $width $height
+        rect m1 0 [expr {$ytap - 0.02}] $width $height
+        rect nsd $strap $ytap [expr {$width - $strap}] [expr {$ytap + 0.3}]
+        rect nsc 0.8 [expr {$ytap + 0.07}] [expr {$width - 0.37}] [expr {$ytap + 0.23}]
+    }
+    foreach device $rows(p) {
+        lassign $device xs xg xd s g d w l follow
+        set wc [expr {max($w, 0.3)}]
+        rect pdiff [expr {$xs - 0.15}] $yb [expr {$xd + 0.15}] [expr {$yb + $w}]
+        foreach x [list $xs $xd] net [list $s $d] {
+            rect pdiff [expr {$x - 0.15}] $yb [expr {$x + 0.15}] [expr {$yb + $wc}]
+            rect pdc [expr {$x - 0.08}] [expr {$yb + 0.07}] [expr {$x + 0.08}] [expr {$yb + $wc - 0.07}]
+            if {$net eq $prail} {
+                rect m1 [expr {$x - 0.08}] [expr {$yb + 0.02}] [expr {$x + 0.08}] [expr {$ytap + 0.1}]
+            } else {
+                rect m1 [expr {$x - 0.08}] $yb [expr {$x + 0.08}] [expr {$yb + $wc - 0.02}]
+                rect m1 [expr {$x - 0.13}] [expr {$yv - 0.15}] [expr {$x + 0.13}] $yb
+                set ty [expr {$y0 + $track_pitch * $track_of($net)}]
+                via1 $x $yv
+                via2 $x $yv
+                m2pad $x $yv v 0.37
+                rect m3 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] $yv
+                via2 $x $ty h
+            }
+        }
+        rect poly [expr {$xg - $l / 2.0}] [expr {$yb - 0.18}] [expr {$xg + $l / 2.0}] [expr {$yb + $w + 0.18}]
+        if {$follow} {
+            rect poly [expr {2 * $xs - $xg - 0.15}] [expr {$yb - 0.37}] [expr {$xg + 0.15}] [expr {$yb - 0.07}]
+            continue
+        }
+        rect poly [expr {$xg - 0.15}] [expr {$yb - 0.37}] [expr {$xg + 0.15}] [expr {$yb - 0.07}]
+        rect pc [expr {$xg - 0.08}] [expr {$yb - 0.3}] [expr {$xg + 0.08}] [expr {$yb - 0.14}]
+        rect m1 [expr {$xg - 0.13}] [expr {$yv - 0.15}] [expr {$xg + 0.13}] [expr {$yb - 0.09}]
+        set ty [expr {$y0 + $track_pitch * $track_of($g)}]
+        via1 $xg $yv
+        via2 $xg $yv
+        m2pad $xg $yv v 0.37
+        rect m3 [expr {$xg - 0.1}] [expr {$ty - 0.15}] [expr {$xg + 0.1}] $yv
+        via2 $xg $ty h
+    }
+
+    # tracks, rail straps and labels
+    foreach net [array names track_of] {
+        set ty [expr {$y0 + $track_pitch * $track_of($net)}]
+        lassign $span_of($net) left right
+        rect m2 $left [expr {$ty - 0.1}] $right [expr {$ty + 0.1}]
+        if {$net eq $nrail} {
+            rect m1 [expr {$strap - 0.08}] 0.2 [expr {$strap + 0.08}] $ty
+            via1 $strap $ty h
+        }
+        if {$net eq $prail} {
+            set yr [expr {$ytap + 0.17}]
+            via1 $strap $yr
+            via2 $strap $yr
+            m2pad $strap $yr v 0.37
+            rect m3 [expr {$strap - 0.1}] [expr {$ty - 0.15}] [expr {$strap + 0.1}] $yr
+            via2 $strap $ty h
+        }
+        set port_at($cell,$net) [list $left $ty]
+    }
+    foreach net $ports {
+        if {[info exists track_of($net)]} {
+            pin $net m2 [expr {[lindex $span_of($net) 0] + 0.02}] [expr {$y0 + $track_pitch * $track_of($net)}]
+        } elseif {$net eq $nrail} {
+            pin $net m1 0.15 0.17
+        } else {
+            pin $net m1 0.15 [expr {$height - 0.17}]
+        }
+    }
+    foreach tap $taps {
+        lassign $tap net x
+        set ty [expr {$y0 + $track_pitch * $track_of($net)}]
+        via2 $x $ty h
+        rect m3 [expr {$x - 0.1}] [expr {$ty - 0.38}] [expr {$x + 0.1}] [expr {$ty + 0.38}]
+        set port_at($cell,tap,$net) [list $x $ty]
+    }
+    set port_at($cell,size) [list $width $height]
+    set port_at($cell,rails) [list 0.17 [expr {$ytap + 0.15}]]
+    save $cell
+    gds write $cell.gds
+}
+
+# devices sit 0.02 um above their nominal rows to keep the tap contacts of
+# flipped neighbours apart
+proc inner {layer x1 y1 x2 y2} {
+    global cell_h
+    set lift 0.02
+    rect $layer $x1 [expr {min($y1 + $lift, $cell_h)}] $x2 [expr {min($y2 + $lift, $cell_h)}]
+}
+
+# six-transistor cell on the array pitch, 4.0 um along the wordline, 2.6 um
+# along the bitline.  Columns at 0.4 um alternate contacts and gates:
+# bl, pg0, q, pd0/pu0, vss/vdd, pd1/pu1, qb, pg1, blb.  In these cells qb and
+# blb are tied to VDDA, so the stored zero on q never flips.
+
+set cell_w 4.0
+set cell_h 2.6
+
+proc six_t {cell gate0} {
+    global cell_w cell_h
+    fresh $cell
+    set x [lmap k {0 1 2 3 4 5 6 7 8} {expr {0.4 + 0.4 * $k}}]
+    lassign $x x0 x1 x2 x3 x4 x5 x6 x7 x8
+
+    # rails and taps
+    rect m1 0 0 $cell_w 0.34
+    rect psd 0.25 0 3.75 0.32
+    rect psc 0.4 0.09 3.6 0.25
+    rect nwell 0.74 1.56 3.99 $cell_h
+    rect m1 0 2.43 $cell_w $cell_h
+    inner nsd 3.45 1.8 3.75 2.25
+    inner nsc 3.52 2.02 3.68 2.18
+    inner m1 3.48 1.95 3.72 $cell_h
+
+    # diffusion: pass gates 0.15 um, pull-downs 0.3 um, pull-ups 0.15 um
+    inner ndiff [expr {$x0 - 0.15}] 0.64 [expr {$x8 + 0.15}] 0.79
+    inner ndiff $x2 0.64 $x6 0.94
+    inner pdiff [expr {$x2 - 0.15}] 1.95 [expr {$x6 + 0.15}] 2.1
+    foreach xc [list $x0 $x2 $x4 $x6 $x8] {
+        inner ndiff [expr {$xc - 0.15}] 0.64 [expr {$xc + 0.15}] 0.94
+        inner ndc [expr {$xc - 0.08}] 0.71 [expr {$xc + 0.08}] 0.87
+    }
+    foreach xc [list $x2 $x4 $x6] {
+        inner pdiff [expr {$xc - 0.15}] 1.95 [expr {$xc + 0.15}] 2.25
+        inner pdc [expr {$xc - 0.08}] 2.02 [expr {$xc + 0.08}] 2.18
+    }
+
+    # gates and poly contacts
+    foreach xg [list $x3 $x5] { inner poly [expr {$xg - 0.065}] 0.46 [expr {$xg + 0.065}] 2.28 }
+    foreach xg [list $x1 $x7] { inner poly [expr {$xg - 0.065}] 0.46 [expr {$xg + 0.065}] 1.2 }
+    foreach xg [list $x1 $x5 $x7] yc {1.2 1.2 1.2} {
+        inner poly [expr {$xg - 0.15}] [expr {$yc - 0.15}] [expr {$xg + 0.15}] [expr {$yc + 0.15}]
+        inner pc [expr {$xg - 0.08}] [expr {$yc - 0.08}] [expr {$xg + 0.08}] [expr {$yc + 0.08}]
+    }
+    inner poly [expr {$x3 - 0.15}] 1.39 [expr {$x3 + 0.15}] 1.69
+    inner pc [expr {$x3 - 0.08}] 1.46 [expr {$x3 + 0.08}] 1.62
+
+    # storage nodes
+    inner m1 [expr {$x2 - 0.08}] 0.66 [expr {$x2 + 0.08}] 2.23
+    inner m1 [expr {$x2 - 0.08}] 1.12 [expr {$x5 + 0.13}] 1.28
+    inner m1 [expr {$x6 - 0.08}] 0.66 [expr {$x6 + 0.08}] $cell_h
+    inner m1 [expr {$x3 - 0.13}] 1.46 [expr {$x6 + 0.08}] 1.62
+
+    # supplies
+    inner m1 [expr {$x4 - 0.08}] 0 [expr {$x4 + 0.08}] 0.92
+    inner m1 [expr {$x4 - 0.08}] 1.97 [expr {$x4 + 0.08}] $cell_h
+    inner m1 [expr {$x7 - 0.13}] 1.12 [expr {$x7 + 0.13}] 1.28
+    inner m1 [expr {$x7 - 0.08}] 0 [expr {$x7 + 0.08}] 1.28
+
+    # bitline and VDDA columns on metal2
+    foreach xc [list $x0 $x8] {
+        inner m1 [expr {$xc - 0.13}] 0.56 [expr {$xc + 0.13}] 0.94
+        rect m2 [expr {$xc - 0.1}] 0 [expr {$xc + 0.1}] $cell_h
+        inner v1 [expr {$xc - 0.1}] 0.69 [expr {$xc + 0.1}] 0.89
+    }
+    inner v1 [expr {$x8 - 0.1}] 2.0 [expr {$x8 + 0.1}] 2.2
+
+    # pass gate 0: wordline stub to the left edge, or tied to VSS
+    if {$gate0 eq "RWL"} {
+        inner m1 0 1.12 [expr {$x1 + 0.13}] 1.28
+        pin RWL m1 0.1 1.22
+    } else {
+        inner m1 [expr {$x1 - 0.13}] 1.12 [expr {$x1 + 0.13}] 1.28
+        inner m1 [expr {$x1 - 0.08}] 0 [expr {$x1 + 0.08}] 1.28
+    }
+    pin RBL m2 $x0 1.5
+    pin VDDA m2 $x8 1.5
+    pin VSS m1 0.15 0.17
+    save $cell
+    gds write $cell.gds
+}
+
+# leaf cells
+row_cell precharge {BL BLB PRE_N VDDP} VSS VDDP {} {
+    {MPRE0 BL PRE_N VDDP 0.8 0.13}
+    {MEQ BL PRE_N BLB 0.4 0.13}
+    {MPRE1 BLB PRE_N VDDP 0.8 0.13}
+}
+
+# sense amplifier: three 8 um bands, the clear half of the SR latch at the
+# bottom, the StrongARM core in the middle and the set half on top, the outer
+# bands flipped so that neighbours share rails.  Devices abut on shared
+# diffusion.  The core's PMOS row is shifted to centre it over the NMOS pair,
+# and each pair of nets sits on one track, left and right of the centre.
+# The drains' track separates out_bl from out_blb, and se takes the top track
+# beside the inputs, so that it couples to neither latch node.
+set sense_w 8.0
+set sense_out_x {OUT_BL 7.32 OUT_BLB 7.78}
+set sense_bit_x {BIT 6.40 BIT_N 6.86}
+
+row_cell sense_clear {} VSS VDDP {
+    {MNB3 CLEAR_N CLEAR VSS 0.5 0.13}
+    {MNC1 VSS BIT STACK_CLEAR 0.5 0.13}
+    {MNC0 STACK_CLEAR CLEAR_N BIT_N 0.5 0.13}
+    {MNB1 VSS OUT_BLB CLEAR 0.3 0.13}
+} {
+    {MPC0 VDDP CLEAR_N BIT_N 0.8 0.13}
+    {MPC1 BIT_N BIT VDDP 0.8 0.13}
+    {MPB3 CLEAR_N CLEAR VDDP 0.8 0.13}
+    {MPB1 VDDP OUT_BLB CLEAR 0.3 0.13}
+} {} {} [list share 1 pull 1 width $sense_w taps [list \
+    [list OUT_BLB [dict get $sense_out_x OUT_BLB]] \
+    [list BIT [dict get $sense_bit_x BIT]] [list BIT_N [dict get $sense_bit_x BIT_N]]]]
+
+row_cell sense_core {} VSS VDDP {
+    {MTAIL VSS SE TAIL 0.5 0.13}
+    {MNL0 OUT_BL OUT_BLB DRAIN_BL 1.0 0.2}
+    {MIN0 DRAIN_BL BL TAIL 1.5 0.2}
+    {MIN1 TAIL BLB DRAIN_BLB 1.5 0.2}
+    {MNL1 DRAIN_BLB OUT_BL OUT_BLB 1.0 0.2}
+} {
+    {skip 0.55}
+    {MPR2 DRAIN_BL SE VDDP 0.4 0.13}
+    {MPR0 VDDP SE OUT_BL 0.4 0.13}
+    {MPL0 OUT_BL OUT_BLB VDDP 0.6 0.13}
+    {MPL1 VDDP OUT_BL OUT_BLB 0.6 0.13}
+    {MPR1 OUT_BLB SE VDDP 0.4 0.13}
+    {MPR3 VDDP SE DRAIN_BLB 0.4 0.13}
+} {} {TAIL OUT_BL {DRAIN_BL DRAIN_BLB} OUT_BLB {BL BLB} SE} \
+    [list share 1 width $sense_w rail short middle 4.11 taps [list \
+    [list OUT_BL [dict get $sense_out_x OUT_BL]] [list OUT_BLB [dict get $sense_out_x OUT_BLB]]]]
+
+row_cell sense_set {} VSS VDDP {
+    {MNB2 SET_N SET VSS 0.5 0.13}
+    {MNS1 VSS BIT_N STACK_SET 0.5 0.13}
+    {MNS0 STACK_SET SET_N BIT 0.5 0.13}
+    {MNS2 BIT RST VSS 0.5 0.13}
+    {MNB0 VSS OUT_BL SET 0.3 0.13}
+} {
+    {MPS0 PULL_SET SET_N VDDP 0.8 0.13}
+    {MPS1 VDDP BIT_N PULL_SET 0.8 0.13}
+    {MPS2 PULL_SET RST BIT 0.8 0.13}
+    {MPB2 SET_N SET VDDP 0.8 0.13}
+    {MPB0 VDDP OUT_BL SET 0.3 0.13}
+} {} {} [list share 1 pull 1 width $sense_w rail short taps [list \
+    [list OUT_BL [dict get $sense_out_x OUT_BL]] \
+    [list BIT [dict get $sense_bit_x BIT]] [list BIT_N [dict get $sense_bit_x BIT_N]]]]
+
+fresh sense_amp
+lassign $port_at(sense_clear,size) width clear_h
+lassign $port_at(sense_core,size) width core_h
+lassign $port_at(sense_set,size) width set_h
+set core_y [expr {$clear_h - 0.34}]
+set set_y [expr {$core_y + $core_h - 0.34}]
+box 0um 0um 0um 0um
+getcell sense_clear v
+box 0um ${core_y}um 0um ${core_y}um
+getcell sense_core
+box 0um ${set_y}um 0um ${set_y}um
+getcell sense_set v
+
+# track heights in the parent
+proc band_y {cell y} {
+    global clear_h core_y set_y set_h
+    switch $cell {
+        sense_clear { return [expr {$clear_h - $y}] }
+        sense_core { return [expr {$core_y + $y}] }
+        sense_set { return [expr {$set_y + $set_h - $y}] }
+    }
+}
+
+# latch outputs rise on metal3 beyond the devices, and the SR latch's
+# cross-coupling crosses the core on metal4
+foreach {net cells layer} {OUT_BL {sense_core sense_set} m3 OUT_BLB {sense_clear sense_core} m3
+        BIT {sense_clear sense_set} m4 BIT_N {sense_clear sense_set} m4} {
+    set ends {}
+    foreach cell $cells {
+        lassign $port_at($cell,tap,$net) x y
+        set y [band_y $cell $y]
+        lappend ends $y
+        if {$layer eq "m4"} { via3 $x $y }
+    }
+    lassign $ends low high
+    rect $layer [expr {$x - 0.1}] [expr {$low - 0.15}] [expr {$x + 0.1}] [expr {$high + 0.15}]
+}
+
+# outer rails: the clear band's supply on metal2 and the set band's ground on
+# metal4, both at the left edge
+set low [band_y sense_clear [lindex $port_at(sense_clear,rails) 1]]
+set high [band_y sense_core [lindex $port_at(sense_core,rails) 1]]
+via1 0.15 $low
+via1 0.15 $high
+rect m2 0.05 $low 0.25 $high
+set low [band_y sense_core 0.17]
+set high [band_y sense_set 0.17]
+foreach y [list $low $high] {
+    via1 0.6 $y
+    via2 0.6 $y
+    via3 0.6 $y
+    rect m2 0.5 [expr {$y - 0.1}] 1.25 [expr {$y + 0.1}]
+    rect m3 0.5 [expr {$y - 0.1}] 1.25 [expr {$y + 0.1}]
+}
+rect m4 0.5 $low 0.7 $high
+
+foreach {cell net} {sense_core BL sense_core BLB sense_core SE sense_set RST sense_set BIT} {
+    lassign $port_at($cell,$net) x y
+    set y [band_y $cell $y]
+    rect m2 $x [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}]
+    pin $net m2 [expr {$x + 0.15}] $y
+}
+set y [band_y sense_core 0.17]
+rect m1 0.05 [expr {$y - 0.1}] 0.35 [expr {$y + 0.1}]
+pin VSS m1 0.2 $y
+set y [band_y sense_core [lindex $port_at(sense_core,rails) 1]]
+rect m1 0.6 [expr {$y - 0.1}] 0.9 [expr {$y + 0.1}]
+pin VDDP m1 0.75 $y
+save sense_amp
+gds write sense_amp.gds
+
+six_t replica_cell RWL
+six_t dummy_cell VSS
+
+# se_gen: devices ordered by stage, from the RBL input on the left to the
+# hold latch on the right, and abutted on shared diffusion.  The SE_N stack and
+# the SE driver are drawn finger by finger so that SE_X and SE sit between
+# fingers.  The NMOS row leaves a gap under the PMOS driver, which lines up the
+# ring logic in both rows and shortens its tracks.
+row_cell se_gen {RBL WLEN PRE_N TMODE RD RWL TRIP SE RWLEN RPRE_N RBLOK VDDP VSS} VSS VDDP {
+    {MKN3 VDDP RBLOK_N RBLOK_X 1.5 0.13}
+    {MKN1 RBLOK_X RBL RBLOK_N 0.45 0.13}
+    {MON RBLOK RBLOK_N VSS 0.6 0.13}
+    {MKN2 VSS RBL RBLOK_X 0.45 0.13}
+    {MTN TRIP_X RBL VSS 0.3 0.13}
+    {MB1N TRIP_N TRIP_X VSS 0.3 0.13}
+    {MB2N TRIP TRIP_N VSS 0.6 0.13}
+    {MLN1 ENABLE_N RD VSS 0.3 0.13}
+    {MLN2 VSS TMODE ENABLE_N 0.3 0.13}
+    {MLN VSS ENABLE_N ENABLE 0.6 0.13}
+    {MSN2 VSS ENABLE SE_X 2 0.13}
+    {MSN1 SE_X TRIP_X SE_N 2 0.13}
+    {MSN1 SE_N TRIP_X SE_X 2 0.13}
+    {MSN2 SE_X ENABLE VSS 2 0.13}
+    {MEN VSS SE_N SE 1.5 0.13}
+    {MEN SE SE_N VSS 1.5 0.13}
+    {skip 4.05}
+    {MCN1 RING SE VSS 0.6 0.13}
+    {MCN2 RING TMODE_N VSS 0.3 0.13}
+    {MCN3 VSS RING_N RING 0.3 0.13}
+    {MAN4 RING_N RING VSS 0.3 0.13}
+    {MAN3 VSS RPRE_N SET_2 0.45 0.13}
+    {MAN2 SET_2 RBLOK SET_1 0.45 0.13}
+    {MAN1 SET_1 TMODE RING_N 0.45 0.13}
+    {MU1N RING_B RING VSS 0.3 0.13}
+    {MU2N VSS RING_B RING_D 0.6 0.13}
+    {MXN2 RING_D TMODE RWLEN 1 0.13}
+    {MXN1 RWLEN TMODE_N WLEN 1 0.13}
+    {MMN TMODE_N TMODE VSS 0.3 0.13}
+    {MRN VSS PRE_N PRE 0.3 0.13}
+    {MHN4 HOLD_2 PRE VSS 0.6 0.13}
+    {MHN3 RPRE_N TMODE_N HOLD_2 0.6 0.13}
+    {MHN1 RPRE_N TMODE HOLD_1 1 0.13}
+    {MHN2 HOLD_1 PRE_RING VSS 1 0.13}
+    {MPN1 VSS RING PRE_RING 0.3 0.13}
+    {MPN2 PRE_RING RWL VSS 0.3 0.13}
+    {MPN3 VSS RBLOK PRE_RING 0.3 0.13}
+} {
+    {MKP3 VSS RBLOK_N RBLOK_Y 0.15 0.13}
+    {MKP1 RBLOK_Y RBL RBLOK_N 0.9 0.13}
+    {MOP RBLOK RBLOK_N VDDP 1.2 0.13}
+    {MKP2 VDDP RBL RBLOK_Y 0.9 0.13}
+    {MTP VDDP RBL TRIP_X 4 0.13 2}
+    {MB1P VDDP TRIP_X TRIP_N 0.6 0.13}
+    {MB2P TRIP TRIP_N VDDP 1.2 0.13}
+    {MLP1 VDDP RD ENABLE_1 0.6 0.13}
+    {MLP2 ENABLE_1 TMODE ENABLE_N 0.6 0.13}
+    {MLP ENABLE ENABLE_N VDDP 0.6 0.13}
+    {MSP2 VDDP ENABLE SE_N 1 0.13}
+    {MSP1 SE_N TRIP_X VDDP 1 0.13}
+    {MEP VDDP SE_N SE 16 0.13 8}
+    {MCP1 VDDP SE RESET_1 1.2 0.13}
+    {MCP2 RESET_1 TMODE_N RESET_2 1.2 0.13}
+    {MCP3 RESET_2 RING_N RING 1.2 0.13}
+    {MAP4 RING_N RING SET_3 0.6 0.13}
+    {MAP1 SET_3 TMODE VDDP 0.6 0.13}
+    {MAP2 VDDP RBLOK SET_3 0.6 0.13}
+    {MAP3 SET_3 RPRE_N VDDP 0.6 0.13}
+    {MU1P VDDP RING RING_B 0.6 0.13}
+    {MU2P VDDP RING_B RING_D 1.2 0.13}
+    {MXP2 RING_D TMODE_N RWLEN 1 0.13}
+    {MXP1 RWLEN TMODE WLEN 1 0.13}
+    {MMP TMODE_N TMODE VDDP 0.6 0.13}
+    {MRP VDDP PRE_N PRE 0.6 0.13}
+    {MHP1 VDDP TMODE HOLD_3 1.2 0.13}
+    {MHP4 HOLD_3 PRE RPRE_N 1.2 0.13}
+    {MHP3 RPRE_N TMODE_N HOLD_3 1.2 0.13}
+    {MHP2 HOLD_3 PRE_RING VDDP 1.2 0.13}
+    {MPP1 VDDP RING PRE_1 1.5 0.13}
+    {MPP2 PRE_1 RBLOK PRE_2 1.5 0.13}
+    {MPP3 PRE_2 RWL PRE_RING 1.5 0.13}
+} {} {} {share 1 pull 1}
+
+# trim load, sizes as in cells/trim_load.sch
+set trim_switch_w 0.6
+set trim_junction_w 0.15
+set trim_junctions 4
+set trim_cap_w 2.0
+set trim_cap_l 1.5
+
+# switches first, next to the RBL edge, so that RBL carries little wire of its own
+set trim_n {}
+set trim_p {}
+set loads {}
+foreach load {A B C} bit {T0 T1 T1} {
+    lappend trim_n [list MS${load}N RBL $bit LOAD_$load $trim_switch_w 0.13]
+    lappend trim_p [list MS${load}P RBL ${bit}_N LOAD_$load $trim_switch_w 0.13]
+    for {set k 0} {$k < $trim_junctions} {incr k} {
+        lappend loads [list MJ$load$k LOAD_$load VSS VSS $trim_junction_w 0.13]
+    }
+    lappend loads [list MC$load VSS LOAD_$load VSS $trim_cap_w $trim_cap_l]
+}
+lappend trim_n {MI0N T0_N T0 VSS 0.3 0.13} {MI1N T1_N T1 VSS 0.3 0.13} {*}$loads
+lappend trim_p {MI0P T0_N T0 VDDP 0.45 0.13} {MI1P T1_N T1 VDDP 0.45 0.13}
+row_cell trim_load {RBL T0 T1 VDDP VSS} VSS VDDP $trim_n $trim_p {RBL}
+
+# RBL precharge device of the replica column
+set rbl_pre_w 1.0
+row_cell rbl_pre {RBL RPRE_N VDDP} VSS VDDP {} [list [list MPRE RBL RPRE_N VDDP $rbl_pre_w 0.13]] {RBL}
+
+# replica column: replica cells at the bottom next to the trim load, dummies
+# above, every other cell flipped so that rails and wells are shared
+set replica_cells 8
+set column_cells 16
+
+fresh replica_col
+for {set k 0} {$k < $column_cells} {incr k} {
+    set y [expr {$k * $cell_h}]
+    box 0um ${y}um 0um ${y}um
+    getcell [expr {$k < $replica_cells ? "replica_cell" : "dummy_cell"}] {*}[expr {$k % 2 ? "v" : ""}]
+}
+set top [expr {$column_cells * $cell_h}]
+
+# VSS and RWL straps on the left
+rect m2 -1.0 0 -0.8 $top
+for {set k 0} {$k <= $column_cells} {incr k 2} {
+    set y [expr {$k * $cell_h}]
+    rect m1 -1.05 [expr {max(0, $y - 0.34)}] 0 [expr {min($top, $y + 0.34)}]
+    via1 -0.9 [expr {$y == 0 ? 0.17 : ($y == $top ? $top - 0.17 : $y)}]
+}
+rect m2 -0.45 0 -0.25 [expr {$replica_cells * $cell_h}]
+for {set k 0} {$k < $replica_cells} {incr k} {
+    set y [expr {$k * $cell_h + ($k % 2 ? $cell_h - 1.22 : 1.22)}]
+    rect m1 -0.5 [expr {$y - 0.08}] 0 [expr {$y + 0.08}]
+    via1 -0.35 $y
+}
+
+# trim load and RBL precharge on the right, RBL crossing on metal3
+lassign $port_at(trim_load,size) trim_w trim_h
+lassign $port_at(rbl_pre,size) pre_w pre_h
+set right 6.0
+box ${right}um 0um ${right}um 0um
+getcell trim_load
+set pre_y [fit [expr {$trim_h + 1.0}]]
+box ${right}um ${pre_y}um ${right}um ${pre_y}um
+getcell rbl_pre
+rect m1 $cell_w 0 $right 0.34
+foreach cell {trim_load rbl_pre} y0 [list 0 $pre_y] {
+    set y [expr {$y0 + [lindex $port_at($cell,RBL) 1]}]
+    rect m2 [expr {$right - 0.45}] [expr {$y - 0.1}] [expr {$right + 0.3}] [expr {$y + 0.1}]
+    via2 [expr {$right - 0.25}] $y h
+    via2 0.4 $y
+    rect m3 0.3 [expr {$y - 0.1}] [expr {$right - 0.15}] [expr {$y + 0.1}]
+}
+set strap [fit [expr {$right + max($trim_w, $pre_w) + 0.6}]]
+rect m2 [expr {$strap - 0.1}] [expr {$trim_h - 0.34}] [expr {$strap + 0.1}] [expr {$pre_y + $pre_h}]
+foreach y [list [expr {$trim_h - 0.17}] [expr {$pre_y + $pre_h - 0.17}]] {
+    rect m1 $right [expr {$y - 0.17}] [expr {$strap + 0.13}] [expr {$y + 0.17}]
+    via1 $strap $y
+}
+
+# column pins, on parent metal over the children's tracks
+rect m2 0.3 [expr {$top - 1.2}] 0.5 [expr {$top - 0.8}]
+pin RBL m2 0.4 [expr {$top - 1.0}]
+pin RWL m2 -0.35 1.0
+rect m2 3.5 [expr {$top - 1.2}] 3.7 [expr {$top - 0.8}]
+pin VDDA m2 3.6 [expr {$top - 1.0}]
+pin VSS m2 -0.9 1.0
+pin VDDP m2 $strap [expr {$trim_h}]
+foreach cell {trim_load trim_load rbl_pre} net {T0 T1 RPRE_N} y0 [list 0 0 $pre_y] {
+    lassign $port_at($cell,$net) x y
+    set x [expr {$right + $x}]
+    set y [expr {$y0 + $y}]
+    rect m2 $x [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}]
+    pin $net m2 [expr {$x + 0.15}] $y
+}
+save replica_col
+gds write replica_col.gds
+
+quit -noprompt

@@ -31,14 +31,14 @@ hand-written SPICE in `spice/`, and the testbenches are plain ngspice decks in `
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | A rising edge starts an access. Ignored while asleep, in test mode, and until it has been low once after a wake. |
+| CLK | in | A rising edge starts an access. Ignored while asleep, in test mode, after test mode until RBL has recovered (about 1.5 ns at tt), and until it has been low once after a wake. |
 | A[3:0] | in | Word address, captured at CLK. |
 | D[15:0] | in | Write data, captured at CLK. The data registers are clocked only on writes. |
 | WE | in | 1 writes D, 0 reads. Captured at CLK. |
 | PD | in | 1 powers the periphery down once no access is in flight. It must be 1 while VDD ramps up. |
 | TRIM[1:0] | in | Replica load code, static. Code 0 is the lightest; the default is 2. |
 | TM | in | 1 selects test mode once idle; the replica ring runs. |
-| Q[15:0] | out | Data of the last read, held through writes; 0 while asleep and in test mode. |
+| Q[15:0] | out | Data of the last read, held through writes; 0 while asleep, in test mode, and after test mode until the next read. |
 | VDD | supply | Always-on control and the header's source. |
 | VDDA | supply | The array cells alone; tied to VDD on the chip. |
 | VSS | ground | Common ground. |
