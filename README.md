@@ -7,7 +7,11 @@ mode the replica path closes into a self-oscillating ring whose divided frequenc
 forms a signature of the die's read margin.
 
 Every block is on transistors: leaf cells are xschem schematics in `cells/`, the levels above them are
-hand-written SPICE in `spice/`, and the testbenches are plain ngspice decks in `benches/`.
+hand-written SPICE in `spice/`, and the testbenches are plain ngspice decks in `benches/`. The schematics
+were first written by a script that is not part of the project; the `.sch` files are the maintained sources
+now and are edited as schematics. The core (replica column with its trim load, SE generator, one column's
+precharge and sense amplifier) is also drawn in Magic from `layout/core.tcl`, described in
+`doc/layout.rst`.
 
 ## Block diagram
 
@@ -31,7 +35,7 @@ hand-written SPICE in `spice/`, and the testbenches are plain ngspice decks in `
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | A rising edge starts an access. Ignored while asleep, in test mode, after test mode until RBL has recovered (about 1.5 ns at tt), and until it has been low once after a wake. |
+| CLK | in | A rising edge starts an access. Ignored while asleep, in test mode, after test mode until RBL has recovered, while an access is busy, and until it has been low once after a wake. The shortest cycle is 4.5 ns. |
 | A[3:0] | in | Word address, captured at CLK. |
 | D[15:0] | in | Write data, captured at CLK. The data registers are clocked only on writes. |
 | WE | in | 1 writes D, 0 reads. Captured at CLK. |
@@ -45,31 +49,62 @@ hand-written SPICE in `spice/`, and the testbenches are plain ngspice decks in `
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem, SPICE levels above them,
-estimated wire loads), not from an extracted layout, and was made by one `signoff run signoff/bagrbl.toml`
-of commit 25abcb4 on a clean clone, except where a row says otherwise. No layout has been drawn yet.
+The figures below come from the schematic (leaf cells netlisted from xschem, SPICE levels above them,
+estimated wire loads), not from the extracted core, which is drawn and checked in `signoff/core.toml` but
+not yet simulated inside the macro (see below). Rows marked "sign-off" come from the one whole `.ci/run` of
+commit 70789f6 on a clean clone (`signoff run signoff/bagrbl.toml`); rows marked "sim" come from
+`signoff sim signoff/bagrbl.toml BENCH --corner C` runs of the same circuits while designing.
 
-| Row | Limit | Figure | Worst case | Status |
+| Row | Limit | Figure | Case | Status |
 |---|---|---|---|---|
-| access_time (read.access_ns, 1.08 V, 0 and 85 C) | at most 4.5 ns | 3.03 ns | ss, 0 C | met on the schematic; the row asks for the extracted core, which is not drawn |
-| access_time_stretch | at most 3.0 ns | 3.03 ns | ss, 0 C | missed (stretch, gates nothing) |
-| split (split.split_mv, 10 fixed-seed samples a corner) | at least 80 mV | 322 mV | sf, sample 10 | met |
-| wake_up (wake.wake_ns, 1.08 V, 0 and 85 C) | at most 30 ns | 9.06 ns | ss, 0 C | met |
-| standby (standby.array_na, ff, 1.32 V, 85 C) | at most 1000 nA | 424 nA | ff | met; the whole macro draws 2.71 uA asleep, mostly header leakage |
-| standby_stretch | at most 500 nA | 424 nA | ff | met (stretch) |
-| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.69 pJ | tt | met |
-| function_typical (function.errors, tt, 1.2 V, 25 C) | 0 | 0 | tt | met, with the walking one |
-| function_corners (function.errors, 1.08 and 1.32 V, 0 and 85 C) | 0 | 0 in 15 of 20 runs | tt, ss and ff at all four, sf at three | the other 5 runs (fs at all four, sf at 1.32 V 85 C) had not finished when this table was written |
-| loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 13.7 ns | ss, 1.08 V, 0 C | from `signoff sim ... osc --corner ss` of an earlier working state; in the sign-off run of 25abcb4 the ss osc figures were void (windows too short for the ss loop period, since lengthened and not yet run again) |
-| counter_clock (osc.counter_margin_pct) | at least 0% | none | | pending: the counter is not built |
-| signature_fit, model_agreement, logic_*, flow_* | | none | | pending: the fit, the model, the counter logic and its flow are not built |
+| access_time (read.access_ns, 1.08 V, 0 and 85 C) | at most 4.5 ns | 3.03 ns | ss, 0 C | met on the schematic at all 10 runs (sign-off); the row asks for the extracted core |
+| access_time_stretch | at most 3.0 ns | 3.03 ns | ss, 0 C | missed by 0.03 ns (stretch, gates nothing); 2.98 ns in a sim run before the last mode-change repairs |
+| split (split.split_mv, 10 fixed-seed samples a corner) | at least 80 mV | 429 mV | sf, sample 1 | met in all 50 runs (sign-off) |
+| wake_up (wake.wake_ns, 1.08 V, 0 and 85 C) | at most 30 ns | 12.1 ns | ss, 85 C | met in all 10 runs (sign-off) |
+| standby (standby.array_na, ff, 1.32 V, 85 C) | at most 1000 nA | 425 nA | ff | met (sign-off); the whole macro draws 908 nA asleep (macro_na) |
+| standby_stretch | at most 500 nA | 425 nA | ff | met (stretch) |
+| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.94 pJ | tt | met (sign-off), with 2% margin |
+| function_typical, function_corners (function.errors) | 0 | 0 | | 0 errors in the 10 of 21 runs finished when this was written (sign-off: tt, ss and more); the rest were still running |
+| loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 14.4 ns | ss, 1.08 V | met at tt and ss (sim); the sign-off runs had not finished |
+| modes (modes.errors, tt), the project's own | 0 | 0 | tt | met (sim); 17 before the mode repairs |
+| pd_race (pd_race.errors, tt, PD -0.5 to +1.0 ns about a write edge), the project's own | 0 | 0 in 16 runs | tt | met (sim) |
+| counter_clock, signature_fit, model_agreement, logic_*, flow_* | | none | | pending: not built |
 
-Test-mode loop at tt and 1.08 V, from `signoff sim signoff/bagrbl.toml osc --corner tt` of an earlier working state
-(schematic): the loop period is 2.31, 2.39, 2.49 and 2.59 ns at codes 0 to 3, start-up 10.7 ns, and the
-divided frequency at code 0 108 MHz. At ss, 1.08 V, 0 C the same bench gave 2.95, 3.08, 3.22 and 3.35 ns and
-a start-up of 13.7 ns.
+Other figures of the same runs (schematic):
 
-The read, split, wake, energy and standby benches read words that the array holds from power-up through initial conditions (`build/stim/NAME_init.sp`); only the function bench writes its data through the pins.
+| Figure | Value | Run |
+|---|---|---|
+| Peak VDD current at wake (wake.peak_ma) | 1.5 to 2.6 mA over the 10 runs, highest at fs, 0 C (was 5.7 mA) | wake, sign-off |
+| VDDP slope at wake | 0.5 V/ns (was about 3 V/ns) | wake, tt, 1.08 V, 85 C |
+| Lowest data bitline of a read (split.bitline_low_v) | 0.12 V | split, sf, 10 samples (sim) |
+| Lowest data bitline of a read | 0.26 V (was 0.02 V) | read, tt, 1.08 V, 85 C, probed |
+| Split at codes 0 to 3 (trim.split_mv_codeN) | 519, 576, 640, 720 mV | trim, tt, 1.2 V |
+| Loop period at codes 0 to 3 | 2.46, 2.69, 2.98, 3.27 ns | osc, tt, 1.08 V |
+| Loop period at codes 0 to 3 | 3.12, 3.47, 3.89, 4.27 ns | osc, ss, 1.08 V, 0 C |
+| Divided loop frequency at code 0 | 157 MHz | osc, tt, 1.32 V, 0 C |
+| Sense-amplifier offset, 3 sigma, 50 seeds | 58.4, 52.7, 56.9, 61.7 mV at tt, ss, sf, fs | `make crossings` (benches/blocks/blocks.toml), commit 128df62 cells |
+| CLK to DONE low (end of a read) | 4.25 ns | read, ss, 1.08 V, 0 C, probed |
+
+The shortest cycle is 4.5 ns: a read at ss, 1.08 V, 0 C ends (DONE low) 4.25 ns after its clock edge, and an
+edge that comes while an access is busy is ignored. The function bench runs at 5 ns.
+
+A read's wordlines now end two gates after RBL trips, so the bitlines no longer fall to 0 V, but the
+bitline still falls at about 2 V/ns and se fires about 0.24 ns after the wordline, so the lowest bitline
+stays below half supply. The staged header and its 5 pF of decoupling cut the wake current and the
+standby current; the wake time rose from 9 to 12 ns.
+
+The drawn core passes DRC, LVS and extraction in `signoff/core.toml`, with one row on each drawn block and a
+planted layout fault (`tests/faults/sense_input_width.patch`, caught by LVS). Its extracted netlists are not
+yet in the macro's rows: with the first cut of the sense amplifier and SE generator (52 and 205 fF of their
+own wiring) the energy bench at tt, 1.2 V gave 4.12 pJ against 3 pJ. The second cut (41.6 and 104.8 fF) was
+not simulated in the macro.
+
+The crossings of the block benches (ss with bcs passives, ff at 1.08 V with wcs passives) are in
+`doc/crossings.rst`; every block works there.
+
+The read, split, trim, wake, energy and standby benches read words that the array holds from power-up
+through initial conditions (`build/stim/NAME_init.sp`); the function, modes and pd_race benches write their
+data through the pins.
 
 What is not met or not built stands in `signoff/pending`, with its reason.
 
@@ -80,11 +115,14 @@ on it), from the repository's root:
 
 ```
 make checkerboard   # netlists, stimulus and Python packages, then the typical-corner checkerboard on transistors
+make layout         # the drawn core from layout/core.tcl into build/layout
 make test           # the product's own tests
+make crossings      # block benches at the crossings and the sense-amplifier offset, outside CI
 ```
 
-`bash .ci/run` is what CI runs: it installs what is missing, builds everything, runs `make test`, runs
-`signoff run signoff/bagrbl.toml` whole and prints `signoff/pending`.
+`bash .ci/run` is what CI runs: it installs what is missing, builds everything including the layout, runs
+`make test`, runs `signoff run` whole on `signoff/core.toml` and `signoff/bagrbl.toml`, and prints
+`signoff/pending`.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this
 repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows or parts of the
@@ -92,21 +130,27 @@ specification remain on `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
 ## Simulation time
 
-Each macro testbench run is single-threaded. Minutes of one run, taken from the run folders of the same
-sign-off run (eight runs in parallel on an eight-core machine, so each is somewhat slower than alone):
+Each macro testbench run is single-threaded. Minutes of one run, from the run folders of the whole `.ci/run`
+of commit 70789f6 (eight runs in parallel on an eight-core machine, so each is somewhat slower than alone),
+except where the note says otherwise:
 
 | Bench | Runs in sign-off | Minutes a run | Note |
 |---|---|---|---|
-| read | 10 | 1.3 to 1.8 | two reads of preset words after a wake |
-| split | 50 | 1.2 to 1.6 | two reads of preset complementary words |
-| wake | 10 | 2.0 to 2.2 | |
-| standby | 1 | 1.7 | 20 us asleep from power-up |
-| energy | 1 | 1.8 | four reads of preset words |
-| function | 21 | 17.6 to 21.2 | 64 accesses and a power-down; 96 accesses at 1.2 V |
-| osc | 12 | not yet recorded | the ring runs through the whole run |
+| read | 10 | 1.3 to 1.4 | two reads of preset words after a wake |
+| split | 50 | 1.3 to 1.8 | two reads of preset complementary words |
+| wake | 10 | 2.0 to 2.3 | |
+| standby | 1 | 2.0 | 20 us asleep from power-up |
+| energy | 1 | 2.1 | four reads of preset words |
+| function | 21 | 19.5 to 21.4 in the first 4 runs | 64 accesses and a power-down; 96 accesses at 1.2 V |
+| osc | 12 | about 2.5 (sim) | the ring runs through the whole run |
+| modes | 1 | about 4.5 (sim) | four mode-change cases |
+| pd_race | 16 | about 1.5 (sim) | one PD offset a run |
+| signoff/core.toml | whole | 12 s wall | DRC, LVS, extraction, four block rows, one fault |
+| trim | not in sign-off | about 2 (sim) | split at each code |
 
-In all, CI needs about 600 CPU minutes, about 85 minutes on eight cores (an estimate from the runs above; the one whole run on a clean clone had not finished when this was written). This is over the 30-minute aim: the function bench, run at 21 corners, dominates, because every
-access of the whole macro is simulated with the kit's PSP models at steps of 20 to 50 ps.
+In all, CI needs about 600 CPU minutes; the function bench, run at 21 corners, is two thirds of it. Its
+50 ps step limit could not be raised (see `doc/failures.rst`), so one function run still takes about 20 CPU
+minutes rather than 10, and the whole run on eight cores takes over an hour, over the 30-minute aim.
 
 ## Repository
 
@@ -114,8 +158,9 @@ access of the whole macro is simulated with the kit's PSP models at steps of 20 
 |---|---|
 | `cells/` | xschem leaf cells, the project's transistor symbols and xschemrc |
 | `spice/` | SPICE levels: control, decoder, column, replica column, macro top |
-| `benches/` | macro testbenches, the shared pin drivers and loads, and block testbenches in `benches/blocks/` |
+| `benches/` | macro testbenches, the shared pin drivers and loads, block testbenches in `benches/blocks/` (with their configuration `blocks.toml`, run by `make crossings`), and the drawn blocks' benches in `benches/core/` |
+| `layout/` | the Magic Tcl script of the drawn core and the script that draws `doc/core_layout.png` |
 | `py/` | pin stimulus, waveform reading and the measurements printed by the testbenches |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | design review findings and design failure notes |
-| `tests/` | tests of the measurement code, with their input files in `tests/cases/` |
+| `signoff/` | the sign-off configurations (`bagrbl.toml` for the macro, `core.toml` for the drawn core), the copy of the locked limits, and the pending list |
+| `doc/` | design review findings, design failure notes, the crossings table and the drawn core |
+| `tests/` | tests of the measurement code, with their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
