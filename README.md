@@ -64,8 +64,8 @@ commit 70789f6 on a clean clone (`signoff run signoff/bagrbl.toml`); rows marked
 | standby (standby.array_na, ff, 1.32 V, 85 C) | at most 1000 nA | 425 nA | ff | met (sign-off); the whole macro draws 908 nA asleep (macro_na) |
 | standby_stretch | at most 500 nA | 425 nA | ff | met (stretch) |
 | read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.94 pJ | tt | met (sign-off), with 2% margin |
-| function_typical, function_corners (function.errors) | 0 | 0 | | 0 errors in the 10 of 21 runs finished when this was written (sign-off: tt, ss and more); the rest were still running |
-| loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 14.4 ns | ss, 1.08 V | met at tt and ss (sim); the sign-off runs had not finished |
+| function_typical, function_corners (function.errors) | 0 | 0 | all 21 runs | met (sign-off), with the walking one at tt, 1.2 V |
+| loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 14.4 ns | ss, 1.08 V | met in the 6 of 12 sign-off runs finished when this was written, and at tt and ss (sim) |
 | modes (modes.errors, tt), the project's own | 0 | 0 | tt | met (sim); 17 before the mode repairs |
 | pd_race (pd_race.errors, tt, PD -0.5 to +1.0 ns about a write edge), the project's own | 0 | 0 in 16 runs | tt | met (sim) |
 | counter_clock, signature_fit, model_agreement, logic_*, flow_* | | none | | pending: not built |
@@ -141,7 +141,7 @@ except where the note says otherwise:
 | wake | 10 | 2.0 to 2.3 | |
 | standby | 1 | 2.0 | 20 us asleep from power-up |
 | energy | 1 | 2.1 | four reads of preset words |
-| function | 21 | 19.5 to 21.4 in the first 4 runs | 64 accesses and a power-down; 96 accesses at 1.2 V |
+| function | 21 | 19.5 to 21.4 in the first 4 runs; all 21 took about 65 minutes wall | 64 accesses and a power-down; 96 accesses at 1.2 V |
 | osc | 12 | about 2.5 (sim) | the ring runs through the whole run |
 | modes | 1 | about 4.5 (sim) | four mode-change cases |
 | pd_race | 16 | about 1.5 (sim) | one PD offset a run |
