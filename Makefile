@@ -58,10 +58,10 @@ test: setup
 	python3 -m pytest -q tests
 
 # the typical-corner checkerboard on transistors (function bench at tt, 1.2 V, 25 C)
-checkerboard: all
+checkerboard: all layout
 	signoff sim signoff/bagrbl.toml function --corner tt --at vdd=1.2 --at temp=25
 
-signoff: all
+signoff: all layout
 	signoff run signoff/bagrbl.toml
 
 # one block testbench in its own run folder: make block B=column

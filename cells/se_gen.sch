@@ -167,17 +167,17 @@ C {lab_pin.sym} 1420 770 0 0 {name=l117 lab=PRE}
 C {lab_pin.sym} 1380 800 0 0 {name=l118 lab=PRE_N}
 C {lab_pin.sym} 1420 830 0 0 {name=l119 lab=VDDP}
 C {lab_pin.sym} 1420 800 0 0 {name=l120 lab=VDDP}
-C {sym/nfet.sym} 200 1000 0 0 {name=MAN1 w=0.45u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 200 1000 0 0 {name=MAN1 w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l121 lab=RING_N}
 C {lab_pin.sym} 180 1000 0 0 {name=l122 lab=TMODE}
 C {lab_pin.sym} 220 1030 0 0 {name=l123 lab=SET_1}
 C {lab_pin.sym} 220 1000 0 0 {name=l124 lab=VSS}
-C {sym/nfet.sym} 440 1000 0 0 {name=MAN2 w=0.45u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 440 1000 0 0 {name=MAN2 w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 970 0 0 {name=l125 lab=SET_1}
 C {lab_pin.sym} 420 1000 0 0 {name=l126 lab=RBLOK}
 C {lab_pin.sym} 460 1030 0 0 {name=l127 lab=SET_2}
 C {lab_pin.sym} 460 1000 0 0 {name=l128 lab=VSS}
-C {sym/nfet.sym} 680 1000 0 0 {name=MAN3 w=0.45u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 680 1000 0 0 {name=MAN3 w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 970 0 0 {name=l129 lab=SET_2}
 C {lab_pin.sym} 660 1000 0 0 {name=l130 lab=RPRE_N}
 C {lab_pin.sym} 700 1030 0 0 {name=l131 lab=VSS}
@@ -222,17 +222,17 @@ C {lab_pin.sym} 1180 1170 0 0 {name=l161 lab=RING}
 C {lab_pin.sym} 1140 1200 0 0 {name=l162 lab=RING_N}
 C {lab_pin.sym} 1180 1230 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 1180 1200 0 0 {name=l164 lab=VSS}
-C {sym/pfet.sym} 1400 1200 0 0 {name=MCP1 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 1400 1200 0 0 {name=MCP1 w=2.4u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 0 {name=l165 lab=RESET_1}
 C {lab_pin.sym} 1380 1200 0 0 {name=l166 lab=SE}
 C {lab_pin.sym} 1420 1230 0 0 {name=l167 lab=VDDP}
 C {lab_pin.sym} 1420 1200 0 0 {name=l168 lab=VDDP}
-C {sym/pfet.sym} 200 1400 0 0 {name=MCP2 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 200 1400 0 0 {name=MCP2 w=2.4u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1370 0 0 {name=l169 lab=RESET_2}
 C {lab_pin.sym} 180 1400 0 0 {name=l170 lab=TMODE_N}
 C {lab_pin.sym} 220 1430 0 0 {name=l171 lab=RESET_1}
 C {lab_pin.sym} 220 1400 0 0 {name=l172 lab=VDDP}
-C {sym/pfet.sym} 440 1400 0 0 {name=MCP3 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 440 1400 0 0 {name=MCP3 w=2.4u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 1370 0 0 {name=l173 lab=RING}
 C {lab_pin.sym} 420 1400 0 0 {name=l174 lab=RING_N}
 C {lab_pin.sym} 460 1430 0 0 {name=l175 lab=RESET_2}
@@ -352,4 +352,5 @@ T {wide stack, only the falling edge is critical} 160 320 0 0 0.2 0.2 {}
 T {16 sense amplifiers and 13 fF of wire} 1120 320 0 0 0.2 0.2 {}
 T {strong feedback puts the rising threshold near 0.8 VDDP at every corner} 640 520 0 0 0.2 0.2 {}
 T {reset-dominant latch, so a late se fall only delays the next wordline} 640 1120 0 0 0.2 0.2 {}
+T {set stack at 0.9 um and reset stack at 2.4 um, they pace the test loop} 160 920 0 0 0.2 0.2 {}
 T {pass gate keeps WLEN to RWLEN to one switch delay in normal mode} 160 1520 0 0 0.2 0.2 {}

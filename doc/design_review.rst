@@ -238,3 +238,29 @@ Repairs from the first waveforms
      - The register clock buffer is a buf_8, the wordline enable chain lost the row NAND copy, and its
        output stage was doubled.
      - ``benches/read.sp`` at every corner
+   * - 29
+     - The drawn core in the macro's rows raised the read energy at tt, 1.2 V from 2.94 to 3.84 pJ, most of
+       it in the sense amplifiers' latch nodes (1.18 pJ for the 16).
+     - major
+     - The sense amplifier's SR latch became a NAND latch driven by the latch nodes, and the cell was
+       redrawn device by device (12.9 fF of wiring). The row is still missed at 3.13 pJ and is listed.
+     - ``benches/energy.sp`` with the drawn core; ``signoff/pending``
+   * - 30
+     - With the drawn SE generator the test loop at ss, 1.08 V ran at 5.6 ns a period and its start-up
+       figure was void, because RBLOK crossed the whole one-row cell.
+     - major
+     - The generator was redrawn in three bands, the RBL precharge widened to 3 um and the ring latch's
+       stacks widened; start-up 19.1 ns at ss, 0 C.
+     - ``benches/osc.sp`` at ss and sf, 1.08 V
+   * - 31
+     - With the drawn core a read at ss, 0 C ends 4.69 ns after its edge, so the 4.5 ns shortest cycle no
+       longer held.
+     - moderate
+     - The shortest cycle is now stated as 5.0 ns and the function bench runs at 5.0 ns.
+     - ``benches/read.sp`` at ss, probed
+   * - 32
+     - The short-cycle case of the modes bench put its write edge 60 ps before BUSY fell once the core was
+       drawn, so the edge was ignored and the word never written.
+     - minor
+     - The case's second edge moved from 1.8 to 2.0 ns after the first, and PD from 0.85 to 0.9 ns after it, so that PD still rises between the end of REQ and BUSY.
+     - ``benches/modes.sp``

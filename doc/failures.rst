@@ -157,6 +157,17 @@ driver's inner node at 31.6 ns with a 200 ps limit and at 26.8 ns with 100 ps. T
 1e-10 with vntol 1e-5 (45.3 ns). Every macro bench keeps its 50 ps limit, so the function bench's time per
 run is not reduced by the step limit.
 
+Twelve more attempts were run on frozen copies of the function deck at tt, 1.2 V. With a 200 ps limit
+the run stopped at 31.65 ns, after the step had grown to the limit and landed across the fall of the gated
+write clock, whose register clocks switch at about 10 V/ns. The named node (the CLK pin driver's inner
+node) was at rest there, and no pin moved within 0.5 ns. A 100 ps limit stopped at 26.80 ns, where TRIP
+fell as RBL recovered after a write. Raising itl4 to 40 changed nothing, newtrunc had no effect in this
+build, and trtol=2 ran through 40 ns but with 30% more iterations than the 50 ps limit. KLU with 200 ps ran
+the old schedule's first 40 ns through but stopped at 24.59 ns on the new schedule, and at 37.08 ns with
+100 ps. At 50 ps KLU takes the same steps in about 7% less time, and the bench now uses it. The schedule
+dropped the walking one and runs at 4.5 ns, and one run at tt, 1.2 V still took about 18 CPU minutes,
+because the 50 ps limit sets about 20 points a simulated nanosecond at about 30 ms a Newton iteration.
+
 Trim codes one step apart in split
 ----------------------------------
 
@@ -165,11 +176,51 @@ at code 0 to 590 mV at code 3 (``signoff sim signoff/bagrbl.toml trim --corner t
 gate capacitor is now 2/1.5 um (about 25 fF) behind 0.6 um switches, and the same run gave 519, 576, 640
 and 720 mV, with the test-mode loop period 2.46, 2.69, 2.98 and 3.27 ns at tt, 1.08 V.
 
-Read energy of the first drawn core
------------------------------------
+Read energy of the drawn core
+----------------------------
 
 With the first cut of the drawn sense amplifier and SE generator in the macro (52 fF and 205 fF of their own
 wiring), the energy bench at tt, 1.2 V gave 4.12 pJ against the 3 pJ limit, where the schematic gave
-2.83 pJ. The layouts therefore stay out of the macro's rows. A second cut of both cells brought their wiring
-to 41.6 and 104.8 fF, which is still far from what the energy budget allows, and was not simulated in the
-macro.
+2.83 pJ. Four more attempts were run with ``signoff sim signoff/bagrbl.toml energy --corner tt`` and the
+drawn core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Read energy (pJ)
+   * - Second cut of the sense amplifier and SE generator (41.6 and 104.8 fF)
+     - 3.84
+   * - The same with twelve replica cells in place of eight, to fire se earlier
+     - 3.87
+   * - Sense amplifier redrawn with a NAND output latch (12.9 fF of wiring)
+     - 3.19
+   * - SE generator redrawn in three bands (84 fF) and the loop devices resized
+     - 3.13
+
+Supply ammeters on every block of the third run's deck (a scratch copy, tt, 1.2 V) gave 0.88 pJ for the
+control block, of which 0.23 pJ is the PRE_N buffer and 0.13 pJ the register clock buffer, 0.53 pJ for the
+SE generator with the SE net, 0.49 pJ for the 16 sense amplifiers (1.18 pJ with the second cut), 0.39 pJ
+for the Q outputs, 0.37 pJ for bitline restore, 0.28 pJ for the decoder and 0.16 pJ for the wordline stop.
+Twelve replica cells cut the split at sf, 1.08 V from 666 to 569 mV but added their own wordline and RBL
+charge, so they were not kept. The row stays on ``signoff/pending`` at 3.13 pJ.
+
+Latch decided by wiring
+-----------------------
+
+In the first layouts of the NAND-latch sense amplifier, uneven coupling of 0.1 to 0.6 fF from se and the
+drains onto one latch node decided the latch whatever the 50 mV input split of the block bench. Out_bl and
+out_blb now exchange tracks over the cell's axis, so both couple alike. Any change to the channel needs the
+same check.
+
+Slow test loop with the drawn SE generator
+------------------------------------------
+
+With the drawn core in the macro, the loop period at ss, 1.08 V, code 0 was 5.6 ns (3.1 ns on the
+schematic) and the osc figures were void there (``signoff sim signoff/bagrbl.toml osc --corner ss``). RBLOK
+ran 40 um across the one-row SE generator with 21 fF of wire, and RBL took 1.36 ns to raise it. The
+generator was redrawn in three bands (84 fF), which gave 4.73 ns and a start-up of 21.7 ns against 20 ns.
+The RBL precharge device went from 1 to 3 um, the set stack of the ring latch from 0.45 to 0.9 um and its
+reset stack from 1.2 to 2.4 um, and the same run gave a start-up of 19.1 ns at 0 C and 18.9 ns at 85 C
+(period 4.12 ns at 85 C).
+The largest stage left is RBL rising to the RBLOK threshold at about 0.8 VDDP.

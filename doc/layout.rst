@@ -11,14 +11,13 @@ cell, PCell or generator is used. The script writes a Magic cell and a GDS file 
 Cells
 -----
 
-Two styles are used. The six-transistor cells are drawn on the planned array pitch. Every other cell is
-built from row cells: NMOS devices above a VSS rail with substrate taps, PMOS devices below a supply rail
+Three styles are used. The six-transistor cells are drawn on the planned array pitch, the sense amplifier
+is drawn device by device (see below), and every other cell is built from row cells: NMOS devices above a VSS rail with substrate taps, PMOS devices below a supply rail
 with well taps, and a channel between them with one horizontal Metal2 track per net. NMOS terminals rise
 to their track on Metal1 and PMOS terminals drop to it on Metal3, so the two rows never meet on one layer.
 
 In ``precharge``, ``trim_load`` and ``rbl_pre`` each device is drawn alone, and a device with several
-fingers is drawn as that many devices. In ``sense_amp`` and ``se_gen`` neighbouring devices that share a
-net abut on one diffusion contact, the fingers of one device alternate in direction and take their gate
+fingers is drawn as that many devices. In ``se_gen`` neighbouring devices that share a net abut on one diffusion contact, the fingers of one device alternate in direction and take their gate
 through a single contact joined by a poly bar, and each track is placed near the row that holds most of
 its terminals, to shorten the rises and drops.
 
@@ -36,10 +35,10 @@ its terminals, to shorten the rises and drops.
      - 20
      - 4.3
    * - ``sense_amp``
-     - 29
-     - 8.0 x 19.97
-     - 160
-     - 42
+     - 21
+     - 8.0 x 10.79
+     - 86.3
+     - 12.9
    * - ``replica_cell``
      - 6
      - 4.0 x 2.6
@@ -57,9 +56,9 @@ its terminals, to shorten the rises and drops.
      - 37
    * - ``se_gen``
      - 66
-     - 44.97 x 10.87
-     - 489
-     - 105
+     - 26.5 x 25.37
+     - 672
+     - 84
    * - ``replica_col``
      - 122
      - 41.44 x 41.66
@@ -81,24 +80,36 @@ from the array well, because their well is on VDDP, and reach RBL over Metal3. T
 cells, the cell count and the trim load's sizes are variables at the head of their sections in the
 script.
 
-The sense amplifier is 8.0 um wide, the pitch of two columns, and is stacked from three row cells. The
-StrongARM core (``sense_core``) is in the middle, the clear half of the SR latch (``sense_clear``) below
-it and the set half (``sense_set``) above it. Both latch halves are flipped, so that the core shares its
-VSS rail with the clear half and its VDDP rail with the set half. In the core the input pair and the NMOS
-latch pair form one diffusion strip, out_bl, drain_bl, tail, drain_blb, out_blb, and the six PMOS
-devices above it form one strip centred on the same axis, so that the right half is the mirror image of
-the left. The tail device stands at the left of the NMOS row. Each pair of nets (drain_bl and drain_blb,
-bl and blb) shares one track, left and right of the axis. The tracks run, from the NMOS row up: tail,
-out_bl, the drains, out_blb, the inputs and se, so that se is next to neither latch node.
+The sense amplifier is 8.0 um wide, the pitch of two columns, and is drawn directly rather than from
+row cells. The StrongARM core is the lower band and the output latch the upper one, flipped so that the
+two share the VDDP rail and its well taps. Each band is the mirror image of itself about the cell's
+axis, with the set half of the latch on the right. In the core the NMOS latch pair and the input pair
+form one diffusion strip, out_bl, drain_bl, tail, drain_blb, out_blb, and the tail device is a 0.5 um
+tongue of the tail diffusion below the axis with a horizontal gate. The PMOS strip above is aligned so
+that out_bl and out_blb run straight up on Metal1, and the NMOS and PMOS gates of each latch inverter
+share one poly across the channel. The channel tracks run, from the NMOS row up: the input contacts, se,
+the two drains left and right of the axis, and the two latch node tracks. Out_bl and out_blb exchange
+tracks over the axis, out_bl on Metal3 and out_blb on Metal2, so that both couple alike to se and the
+drains. An uneven coupling of a few tenths of a femtofarad on these nodes shifts the decision by more
+than the 50 mV split of the block bench.
 
-Out_bl and out_blb leave the core at its right edge and run on Metal3 to the set and clear halves. Bit and
-bit_n cross the core on Metal4. The clear half's VDDP rail is tied to the core on a Metal2 strap at the
-left edge, and the set half's VSS rail on a Metal4 strap beside it.
+The output latch is a pair of cross-coupled NAND gates driven by out_bl and out_blb. Reset pulls bit low
+and opens its pull-up, so bit stays low while se keeps firing in test mode. Out_bl and out_blb drive the
+bottom device of each NMOS stack, which is on in either latch state, so that both see the same load. The
+gates of the latch band also share their poly between the rows, and out_bl and out_blb rise to them on
+Metal3 from their poly contacts in the core. The two VSS rails are joined on a Metal2 strap at the left
+edge.
 
-The sense enable generator is one pair of rows, ordered by stage from the RBL input on the left to the
-hold latch on the right. The SE_N stack and the SE driver are drawn finger by finger, SE on the contacts
-between the driver fingers, and the NMOS row leaves a gap under the PMOS driver so that the ring logic
-after it lines up in both rows.
+The sense enable generator is drawn as three bands of row cells, which are flattened into one cell. The
+read path is the lower band, with the enable gate, the trip inverter and its buffers, the SE_N stack and
+the SE driver. The replica loop band is flipped above it so that the two share the VDDP tap, and holds
+the RBLOK detector and the PRE_RING, RING_N and RING gates with the RING delay. The upper band shares
+the loop band's VSS tap and holds the hold latch, the PRE and TMODE_N inverters and the RWLEN select.
+A net has a track only in the bands that hold its devices. RBL, SE, TMODE, TMODE_N, RPRE_N, PRE_RING
+and RING_D pass between bands on Metal3, each at one of its own PMOS columns, which no other net uses
+in that band, and jog on Metal4 where the columns of the two bands do not line up. The bands are offset
+so that RBL and RPRE_N run straight. The VSS rails are joined at the left edge and the VDDP rails at
+the right edge, both on Metal2.
 
 Building
 --------
@@ -130,8 +141,8 @@ and loaded by its next stage or a capacitor that stands for it.
    * - ``sense_decision``
      - se to the latch output, 50 mV split
      - 1.6
-     - 0.34
-     - 0.65 / 1.08
+     - 0.30
+     - 0.35 / 0.57
    * - ``bitline_restore``
      - PRE_N to BL at 90 % after a write of zero
      - 0.5
@@ -141,25 +152,20 @@ and loaded by its next stage or a capacitor that stands for it.
      - RWL to RBL at half supply, trim code 2
      - 0.3
      - 0.05
-     - 0.09 / 0.16
+     - 0.10 / 0.17
    * - ``sense_enable_delay``
      - RBL to SE, 16 sense amplifiers on SE
      - 0.8
      - 0.12
-     - 0.16 / 0.28
+     - 0.15 / 0.27
 
 Limitations
 -----------
 
-Every net still reaches a channel track, so the cells carry more wire than their devices need. The sense
-amplifier has 42 fF of wiring, with about 8 fF on each of out_bl and out_blb, and its decision time is
-1.9 times the schematic's at tt. Bit and bit_n, which cross the core to join the two latch halves, carry
-about 8 fF each. The sense enable generator has 105 fF, of which 6 fF is on SE, and mode and ring nets such
-as TMODE, TMODE_N, RBLOK and RING span most of its width. Both cells are above the wiring budgets that
-the macro's read energy sets (15 fF and 60 fF), so they are not yet placed in the macro's rows. The next
-step is to connect aligned NMOS and PMOS terminals directly and to share gates in poly across the channel.
-
-The core's out_bl and out_blb lie on different tracks, and the tail device and the exits to the latch
-halves make the core asymmetric outside its two diffusion strips. The input offset of this drawing has
-not been measured. The rows run at the five corners without mismatch. The bit cell, write driver, output
-stage, decoder, control and always-on blocks are not drawn yet.
+The figures in this document come from ``signoff run signoff/core.toml`` on the layouts as now drawn
+(2026-12-23). The precharge, trim load and replica column still take every net to a channel track. The
+sense enable generator has 84 fF of wiring, with RING at 9.7 fF and RBLOK at 6.2 fF, mostly coupling between
+the rises of neighbouring devices. All drawn cells are simulated in the macro's rows through
+``signoff/bagrbl.toml``. The block rows run at the five corners without mismatch, and the sense
+amplifier's offset is measured on its schematic (``benches/blocks/blocks.toml``), not on the drawing. The
+bit cell, write driver, output stage, decoder, control and always-on blocks are not drawn yet.

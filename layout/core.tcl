@@ -461,217 +461,493 @@ row_cell precharge {BL BLB PRE_N VDDP} VSS VDDP {} {
     {MPRE1 BLB PRE_N VDDP 0.8 0.13}
 }
 
-# sense amplifier: three 8 um bands, the clear half of the SR latch at the
-# bottom, the StrongARM core in the middle and the set half on top, the outer
-# bands flipped so that neighbours share rails.  Devices abut on shared
-# diffusion.  The core's PMOS row is shifted to centre it over the NMOS pair,
-# and each pair of nets sits on one track, left and right of the centre.
-# The drains' track separates out_bl from out_blb, and se takes the top track
-# beside the inputs, so that it couples to neither latch node.
+# sense amplifier: the StrongARM core in the lower band and the output latch
+# flipped above it, the two sharing the VDDP tap.  Both bands are mirror images
+# about the axis, with the set half of the latch on the right, and the NMOS and
+# PMOS gates of each inverter share one poly across the channel.
 set sense_w 8.0
-set sense_out_x {OUT_BL 7.32 OUT_BLB 7.78}
-set sense_bit_x {BIT 6.40 BIT_N 6.86}
+set sense_axis 4.0
 
-row_cell sense_clear {} VSS VDDP {
-    {MNB3 CLEAR_N CLEAR VSS 0.5 0.13}
-    {MNC1 VSS BIT STACK_CLEAR 0.5 0.13}
-    {MNC0 STACK_CLEAR CLEAR_N BIT_N 0.5 0.13}
-    {MNB1 VSS OUT_BLB CLEAR 0.3 0.13}
-} {
-    {MPC0 VDDP CLEAR_N BIT_N 0.8 0.13}
-    {MPC1 BIT_N BIT VDDP 0.8 0.13}
-    {MPB3 CLEAR_N CLEAR VDDP 0.8 0.13}
-    {MPB1 VDDP OUT_BLB CLEAR 0.3 0.13}
-} {} {} [list share 1 pull 1 width $sense_w taps [list \
-    [list OUT_BLB [dict get $sense_out_x OUT_BLB]] \
-    [list BIT [dict get $sense_bit_x BIT]] [list BIT_N [dict get $sense_bit_x BIT_N]]]]
+# a shape and its mirror image
+proc sense_pair {layer x1 y1 x2 y2} {
+    global sense_axis
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {2 * $sense_axis - $x2}] $y1 [expr {2 * $sense_axis - $x1}] $y2
+}
 
-row_cell sense_core {} VSS VDDP {
-    {MTAIL VSS SE TAIL 0.5 0.13}
-    {MNL0 OUT_BL OUT_BLB DRAIN_BL 1.0 0.2}
-    {MIN0 DRAIN_BL BL TAIL 1.5 0.2}
-    {MIN1 TAIL BLB DRAIN_BLB 1.5 0.2}
-    {MNL1 DRAIN_BLB OUT_BL OUT_BLB 1.0 0.2}
-} {
-    {skip 0.55}
-    {MPR2 DRAIN_BL SE VDDP 0.4 0.13}
-    {MPR0 VDDP SE OUT_BL 0.4 0.13}
-    {MPL0 OUT_BL OUT_BLB VDDP 0.6 0.13}
-    {MPL1 VDDP OUT_BL OUT_BLB 0.6 0.13}
-    {MPR1 OUT_BLB SE VDDP 0.4 0.13}
-    {MPR3 VDDP SE DRAIN_BLB 0.4 0.13}
-} {} {TAIL OUT_BL {DRAIN_BL DRAIN_BLB} OUT_BLB {BL BLB} SE} \
-    [list share 1 width $sense_w rail short middle 4.11 taps [list \
-    [list OUT_BL [dict get $sense_out_x OUT_BL]] [list OUT_BLB [dict get $sense_out_x OUT_BLB]]]]
+proc sense_mirror {x} {
+    global sense_axis
+    expr {2 * $sense_axis - $x}
+}
 
-row_cell sense_set {} VSS VDDP {
-    {MNB2 SET_N SET VSS 0.5 0.13}
-    {MNS1 VSS BIT_N STACK_SET 0.5 0.13}
-    {MNS0 STACK_SET SET_N BIT 0.5 0.13}
-    {MNS2 BIT RST VSS 0.5 0.13}
-    {MNB0 VSS OUT_BL SET 0.3 0.13}
-} {
-    {MPS0 PULL_SET SET_N VDDP 0.8 0.13}
-    {MPS1 VDDP BIT_N PULL_SET 0.8 0.13}
-    {MPS2 PULL_SET RST BIT 0.8 0.13}
-    {MPB2 SET_N SET VDDP 0.8 0.13}
-    {MPB0 VDDP OUT_BL SET 0.3 0.13}
-} {} {} [list share 1 pull 1 width $sense_w rail short taps [list \
-    [list OUT_BL [dict get $sense_out_x OUT_BL]] \
-    [list BIT [dict get $sense_bit_x BIT]] [list BIT_N [dict get $sense_bit_x BIT_N]]]]
+# contact column on diffusion from y1 to y2, with its metal1 strap
+proc sense_contact {type x y1 y2} {
+    rect $type [expr {$x - 0.08}] [expr {$y1 + 0.07}] [expr {$x + 0.08}] [expr {$y2 - 0.07}]
+    rect m1 [expr {$x - 0.08}] [expr {$y1 + 0.02}] [expr {$x + 0.08}] [expr {$y2 - 0.02}]
+}
+
+proc sense_poly_contact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect m1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
+}
+
+# via1 onto a poly contact; the metal1 pad alone must meet the minimum area
+proc sense_via1 {x y {shift 0}} {
+    rect m1 [expr {$x - 0.13}] [expr {$y + $shift - 0.18}] [expr {$x + 0.13}] [expr {$y + $shift + 0.18}]
+    m2pad $x $y h
+    rect v1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc sense_tap {type y} {
+    global sense_w
+    set contact [dict get {psd psc nsd nsc} $type]
+    rect m1 0 [expr {$y - 0.17}] $sense_w [expr {$y + 0.17}]
+    rect $type 0.3 [expr {$y - 0.15}] [expr {$sense_w - 0.3}] [expr {$y + 0.15}]
+    rect $contact 0.37 [expr {$y - 0.08}] [expr {$sense_w - 0.37}] [expr {$y + 0.08}]
+}
 
 fresh sense_amp
-lassign $port_at(sense_clear,size) width clear_h
-lassign $port_at(sense_core,size) width core_h
-lassign $port_at(sense_set,size) width set_h
-set core_y [expr {$clear_h - 0.34}]
-set set_y [expr {$core_y + $core_h - 0.34}]
-box 0um 0um 0um 0um
-getcell sense_clear v
-box 0um ${core_y}um 0um ${core_y}um
-getcell sense_core
-box 0um ${set_y}um 0um ${set_y}um
-getcell sense_set v
 
-# track heights in the parent
-proc band_y {cell y} {
-    global clear_h core_y set_y set_h
-    switch $cell {
-        sense_clear { return [expr {$clear_h - $y}] }
-        sense_core { return [expr {$core_y + $y}] }
-        sense_set { return [expr {$set_y + $set_h - $y}] }
+# core columns, left half, from the axis out: input gate, drain, latch gate,
+# out_bl, then the precharge devices of the PMOS row
+set column {}
+foreach k {0 1 2 3 4 5 6 7} { lappend column [expr {3.58 - 0.4 * $k}] }
+lassign $column x_in x_drain x_latch x_out x_pre0 x_vdd x_pre2 x_pdrain
+
+# core heights
+# se and the drains run below the latch node tracks, and those two swap over
+# the axis, so that out_bl and out_blb couple alike to se and the drains.  An
+# uneven coupling of 0.1 to 0.6 fF was enough to decide the latch on its own.
+set y_tail 0.66
+set y_ntop 3.15
+set y_mnl [expr {$y_ntop - 1.0}]
+set y_input 3.40
+set y_se 3.81
+set y_drains 4.23
+set y_out_low 4.65
+set y_out_high 5.25
+set y_pgate 5.67
+set y_pbot 5.92
+set y_vddp 7.02
+
+# rails
+sense_tap psd 0.17
+sense_tap nsd $y_vddp
+
+# tail: a 0.5 um tongue of the tail diffusion below the axis, gated in poly
+rect ndiff 3.75 $y_tail 4.25 $y_mnl
+rect ndc 3.92 0.73 4.08 0.89
+rect m1 3.92 0.2 4.08 0.94
+rect poly 3.57 1.06 4.43 1.19
+sense_poly_contact 4.47 1.125
+sense_via1 4.47 1.125
+rect m2 3.85 1.005 4.57 1.245
+via2 $sense_axis 1.125 h
+rect m3 3.9 1.125 4.1 $y_se
+via2 $sense_axis $y_se h
+
+# nmos strip: out_bl, n-latch, drain_bl, input pair, tail, mirrored
+set input_w {BL 1.5 BLB 1.5}
+sense_pair ndiff [expr {$x_out - 0.15}] $y_mnl [expr {$x_drain + 0.15}] $y_ntop
+foreach x [list $x_out [sense_mirror $x_out]] {
+    sense_contact ndc $x $y_mnl $y_ntop
+}
+foreach net {BL BLB} x1 [list [expr {$x_drain - 0.15}] $sense_axis] x2 [list $sense_axis [sense_mirror [expr {$x_drain - 0.15}]]] {
+    rect ndiff $x1 [expr {$y_ntop - [dict get $input_w $net]}] $x2 $y_ntop
+}
+foreach x [list $x_drain [sense_mirror $x_drain]] net {BL BLB} {
+    sense_contact ndc $x [expr {$y_ntop - [dict get $input_w $net] + 0.1}] $y_ntop
+    rect m1 [expr {$x - 0.08}] [expr {$y_ntop - 0.1}] [expr {$x + 0.08}] $y_drains
+    via1 $x $y_drains h
+}
+foreach x [list $x_in [sense_mirror $x_in]] net {BL BLB} {
+    rect poly [expr {$x - 0.1}] [expr {$y_ntop - [dict get $input_w $net] - 0.18}] [expr {$x + 0.1}] $y_input
+    sense_poly_contact $x $y_input
+    sense_via1 $x $y_input -0.03
+    rect m2 [expr {$x - 0.1}] 2.78 [expr {$x + 0.1}] 3.5
+    pin $net m2 $x $y_input
+}
+
+# pmos strip: drain_bl, precharge pair, out_bl, p-latch, VDDP, mirrored
+sense_pair pdiff [expr {$x_pdrain - 0.15}] $y_pbot [expr {$x_out + 0.15}] [expr {$y_pbot + 0.4}]
+sense_pair pdiff [expr {$x_out - 0.15}] $y_pbot [expr {$x_drain + 0.15}] [expr {$y_pbot + 0.6}]
+foreach x [list $x_pdrain $x_vdd] {
+    foreach side [list $x [sense_mirror $x]] { sense_contact pdc $side $y_pbot [expr {$y_pbot + 0.4}] }
+}
+foreach x [list $x_out $x_drain] {
+    foreach side [list $x [sense_mirror $x]] { sense_contact pdc $side $y_pbot [expr {$y_pbot + 0.6}] }
+}
+foreach x [list $x_vdd $x_drain] {
+    sense_pair m1 [expr {$x - 0.08}] [expr {$y_pbot + 0.02}] [expr {$x + 0.08}] $y_vddp
+}
+foreach x [list $x_pdrain [sense_mirror $x_pdrain]] {
+    rect m1 [expr {$x - 0.08}] $y_drains [expr {$x + 0.08}] [expr {$y_pbot + 0.38}]
+    via1 $x $y_drains h
+}
+sense_pair m2 [expr {$x_pdrain - 0.15}] [expr {$y_drains - 0.1}] [expr {$x_drain + 0.15}] [expr {$y_drains + 0.1}]
+
+# out_bl runs straight from the NMOS to the PMOS drain
+sense_pair m1 [expr {$x_out - 0.08}] [expr {$y_mnl + 0.02}] [expr {$x_out + 0.08}] [expr {$y_pbot + 0.58}]
+
+# precharge gates, contacted below the PMOS row and dropped to the se track
+foreach x [list $x_pre0 $x_pre2] {
+    foreach side [list $x [sense_mirror $x]] {
+        rect poly [expr {$side - 0.065}] $y_pgate [expr {$side + 0.065}] [expr {$y_pbot + 0.58}]
+        sense_poly_contact $side $y_pgate
+        rect m1 [expr {$side - 0.08}] $y_se [expr {$side + 0.08}] $y_pgate
+        via1 $side $y_se h
     }
 }
+rect m2 [expr {$x_pre2 - 0.15}] [expr {$y_se - 0.1}] [sense_mirror [expr {$x_pre2 - 0.15}]] [expr {$y_se + 0.1}]
+pin SE m2 $sense_axis $y_se
 
-# latch outputs rise on metal3 beyond the devices, and the SR latch's
-# cross-coupling crosses the core on metal4
-foreach {net cells layer} {OUT_BL {sense_core sense_set} m3 OUT_BLB {sense_clear sense_core} m3
-        BIT {sense_clear sense_set} m4 BIT_N {sense_clear sense_set} m4} {
-    set ends {}
-    foreach cell $cells {
-        lassign $port_at($cell,tap,$net) x y
-        set y [band_y $cell $y]
-        lappend ends $y
-        if {$layer eq "m4"} { via3 $x $y }
-    }
-    lassign $ends low high
-    rect $layer [expr {$x - 0.1}] [expr {$low - 0.15}] [expr {$x + 0.1}] [expr {$high + 0.15}]
+# latch gates shared in poly between the rows and contacted on the upper
+# track, whose pads lean away from the vias below
+foreach x [list $x_latch [sense_mirror $x_latch]] {
+    rect poly [expr {$x - 0.1}] [expr {$y_mnl - 0.18}] [expr {$x + 0.1}] [expr {$y_pbot - 0.16}]
+    rect poly [expr {$x - 0.065}] [expr {$y_pbot - 0.26}] [expr {$x + 0.065}] [expr {$y_pbot + 0.78}]
+    sense_poly_contact $x $y_out_high
+    sense_via1 $x $y_out_high 0.03
+}
+foreach x [list $x_out [sense_mirror $x_out]] { via1 $x $y_out_low h }
+
+# latch node tracks: out_bl leaves its drains on the lower track and crosses
+# to the upper one over the axis on metal3, out_blb steps down on metal2
+rect m2 [expr {$x_out - 0.15}] [expr {$y_out_low - 0.1}] 3.69 [expr {$y_out_low + 0.1}]
+via2 3.54 $y_out_low h
+rect m3 3.44 [expr {$y_out_low - 0.15}] 3.64 [expr {$y_out_high + 0.1}]
+rect m3 3.44 [expr {$y_out_high - 0.1}] 4.56 [expr {$y_out_high + 0.1}]
+via2 4.46 $y_out_high h
+rect m2 4.31 [expr {$y_out_high - 0.1}] [expr {[sense_mirror $x_latch] + 0.15}] [expr {$y_out_high + 0.1}]
+rect m2 [expr {$x_latch - 0.15}] [expr {$y_out_high - 0.1}] 4.1 [expr {$y_out_high + 0.1}]
+rect m2 3.9 [expr {$y_out_low - 0.1}] 4.1 [expr {$y_out_high + 0.1}]
+rect m2 3.9 [expr {$y_out_low - 0.1}] [expr {[sense_mirror $x_out] + 0.15}] [expr {$y_out_low + 0.1}]
+
+# latch band, set half: VSS, stack, bit, VSS in the NMOS row and pull_set,
+# bit, pull_set, VDDP in the PMOS row, under the gates out_bl, bit_n and rst.
+# The clear half is its mirror image without the rst device.
+set y_lp 7.75
+set y_lp_top 8.05
+set y_gate 8.30
+set y_bit_n 8.72
+set y_jog 9.14
+set y_bit 9.56
+set y_ln 9.81
+set y_ln_top 10.11
+set y_vss 10.60
+set latch {}
+foreach k {0 1 2 3 4 5 6} { lappend latch [expr {4.82 + 0.4 * $k}] }
+lassign $latch x_c0 x_out_gate x_c1 x_cross_gate x_c2 x_rst_gate x_c3
+
+sense_tap psd $y_vss
+rect nwell 0 [expr {$y_pbot - 0.31}] $sense_w [expr {$y_lp_top + 0.31}]
+rect pdiff [expr {$x_c0 - 0.15}] $y_lp [expr {$x_c3 + 0.15}] $y_lp_top
+rect ndiff [expr {$x_c0 - 0.15}] $y_ln [expr {$x_c3 + 0.15}] $y_ln_top
+rect pdiff [sense_mirror [expr {$x_c2 + 0.15}]] $y_lp [sense_mirror [expr {$x_c0 - 0.15}]] $y_lp_top
+rect ndiff [sense_mirror [expr {$x_c2 + 0.15}]] $y_ln [sense_mirror [expr {$x_c0 - 0.15}]] $y_ln_top
+
+# pmos contacts: pull_set joined behind the row, bit to the channel
+foreach x [list $x_c0 $x_c1 $x_c2 $x_c3] { sense_contact pdc $x $y_lp $y_lp_top }
+foreach x [list $x_c0 $x_c1 $x_c2] { sense_contact pdc [sense_mirror $x] $y_lp $y_lp_top }
+rect m1 [expr {$x_c0 - 0.08}] [expr {$y_vddp + 0.4}] [expr {$x_c2 + 0.08}] [expr {$y_vddp + 0.56}]
+foreach x [list $x_c0 $x_c2] { rect m1 [expr {$x - 0.08}] [expr {$y_vddp + 0.4}] [expr {$x + 0.08}] [expr {$y_lp + 0.1}] }
+foreach x [list $x_c3 [sense_mirror $x_c0] [sense_mirror $x_c2]] {
+    rect m1 [expr {$x - 0.08}] $y_vddp [expr {$x + 0.08}] [expr {$y_lp_top - 0.02}]
+}
+sense_pair m1 [expr {$x_c1 - 0.08}] [expr {$y_lp + 0.02}] [expr {$x_c1 + 0.08}] [expr {$y_jog + 0.08}]
+
+# nmos contacts: VSS to the rail, bit and bit_n to the channel
+foreach x [list $x_c0 $x_c2 $x_c3] { sense_contact ndc $x $y_ln $y_ln_top }
+foreach x [list $x_c0 $x_c2] { sense_contact ndc [sense_mirror $x] $y_ln $y_ln_top }
+foreach x [list $x_c0 $x_c3 [sense_mirror $x_c0]] {
+    rect m1 [expr {$x - 0.08}] [expr {$y_ln + 0.02}] [expr {$x + 0.08}] $y_vss
+}
+sense_pair m1 [expr {$x_c2 - 0.08}] [expr {$y_jog - 0.08}] [expr {$x_c2 + 0.08}] [expr {$y_ln_top - 0.02}]
+sense_pair m1 [expr {$x_c1 - 0.08}] [expr {$y_jog - 0.08}] [expr {$x_c2 + 0.08}] [expr {$y_jog + 0.08}]
+
+# gates
+foreach x [list $x_out_gate $x_cross_gate $x_rst_gate [sense_mirror $x_out_gate] [sense_mirror $x_cross_gate]] {
+    rect poly [expr {$x - 0.065}] [expr {$y_lp - 0.18}] [expr {$x + 0.065}] [expr {$y_ln_top + 0.18}]
+}
+foreach x [list $x_out_gate [sense_mirror $x_out_gate]] {
+    sense_poly_contact $x $y_gate
+    sense_via1 $x $y_gate -0.03
+    via2 $x $y_gate h
+    rect m2 [expr {$x - 0.1}] [expr {$y_gate - 0.72}] [expr {$x + 0.1}] [expr {$y_gate + 0.1}]
+}
+sense_poly_contact $x_rst_gate $y_gate
+sense_via1 $x_rst_gate $y_gate
+rect m2 [expr {$x_rst_gate - 0.15}] [expr {$y_gate - 0.1}] [expr {$x_c3 + 0.3}] [expr {$y_gate + 0.1}]
+pin RST m2 $x_rst_gate $y_gate
+
+# cross-coupling: bit to the clear half on the lower track, bit_n to the set
+# half on the upper one
+sense_poly_contact [sense_mirror $x_cross_gate] $y_bit
+sense_via1 [sense_mirror $x_cross_gate] $y_bit 0.02
+via1 $x_c2 $y_bit h
+rect m2 [expr {[sense_mirror $x_cross_gate] - 0.15}] [expr {$y_bit - 0.1}] [expr {$x_c2 + 0.15}] [expr {$y_bit + 0.1}]
+pin BIT m2 $sense_axis $y_bit
+sense_poly_contact $x_cross_gate $y_bit_n
+sense_via1 $x_cross_gate $y_bit_n -0.03
+via1 [sense_mirror $x_c1] $y_bit_n h
+rect m2 [expr {[sense_mirror $x_c1] - 0.15}] [expr {$y_bit_n - 0.1}] [expr {$x_cross_gate + 0.15}] [expr {$y_bit_n + 0.1}]
+
+# out_bl and out_blb rise from their latch gates in the core to the latch band
+foreach x [list [sense_mirror $x_latch] $x_latch] {
+    via2 $x $y_out_high h
+    rect m3 [expr {$x - 0.1}] [expr {$y_out_high - 0.15}] [expr {$x + 0.1}] [expr {$y_gate + 0.15}]
 }
 
-# outer rails: the clear band's supply on metal2 and the set band's ground on
-# metal4, both at the left edge
-set low [band_y sense_clear [lindex $port_at(sense_clear,rails) 1]]
-set high [band_y sense_core [lindex $port_at(sense_core,rails) 1]]
-via1 0.15 $low
-via1 0.15 $high
-rect m2 0.05 $low 0.25 $high
-set low [band_y sense_core 0.17]
-set high [band_y sense_set 0.17]
-foreach y [list $low $high] {
-    via1 0.6 $y
-    via2 0.6 $y
-    via3 0.6 $y
-    rect m2 0.5 [expr {$y - 0.1}] 1.25 [expr {$y + 0.1}]
-    rect m3 0.5 [expr {$y - 0.1}] 1.25 [expr {$y + 0.1}]
-}
-rect m4 0.5 $low 0.7 $high
-
-foreach {cell net} {sense_core BL sense_core BLB sense_core SE sense_set RST sense_set BIT} {
-    lassign $port_at($cell,$net) x y
-    set y [band_y $cell $y]
-    rect m2 $x [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}]
-    pin $net m2 [expr {$x + 0.15}] $y
-}
-set y [band_y sense_core 0.17]
-rect m1 0.05 [expr {$y - 0.1}] 0.35 [expr {$y + 0.1}]
-pin VSS m1 0.2 $y
-set y [band_y sense_core [lindex $port_at(sense_core,rails) 1]]
-rect m1 0.6 [expr {$y - 0.1}] 0.9 [expr {$y + 0.1}]
-pin VDDP m1 0.75 $y
+# VSS rails joined at the left edge
+via1 0.2 0.17
+via1 0.2 $y_vss
+rect m2 0.1 0.17 0.3 $y_vss
+pin VSS m1 0.2 0.17
+pin VDDP m1 0.75 $y_vddp
 save sense_amp
 gds write sense_amp.gds
 
 six_t replica_cell RWL
 six_t dummy_cell VSS
 
-# se_gen: devices ordered by stage, from the RBL input on the left to the
-# hold latch on the right, and abutted on shared diffusion.  The SE_N stack and
-# the SE driver are drawn finger by finger so that SE_X and SE sit between
-# fingers.  The NMOS row leaves a gap under the PMOS driver, which lines up the
-# ring logic in both rows and shortens its tracks.
-row_cell se_gen {RBL WLEN PRE_N TMODE RD RWL TRIP SE RWLEN RPRE_N RBLOK VDDP VSS} VSS VDDP {
-    {MKN3 VDDP RBLOK_N RBLOK_X 1.5 0.13}
-    {MKN1 RBLOK_X RBL RBLOK_N 0.45 0.13}
-    {MON RBLOK RBLOK_N VSS 0.6 0.13}
-    {MKN2 VSS RBL RBLOK_X 0.45 0.13}
-    {MTN TRIP_X RBL VSS 0.3 0.13}
-    {MB1N TRIP_N TRIP_X VSS 0.3 0.13}
-    {MB2N TRIP TRIP_N VSS 0.6 0.13}
+# se_gen: three bands of rows, flattened into one cell.  The read path is at the
+# bottom, the replica loop is flipped above it to share the VDDP tap, and the
+# mode, precharge and hold logic sits on top, sharing the loop band's VSS tap.
+# Nets cross between bands on metal3 at their own PMOS columns, which no other
+# net uses in that band, and jog on metal4.
+set se_gen_read_n {
     {MLN1 ENABLE_N RD VSS 0.3 0.13}
     {MLN2 VSS TMODE ENABLE_N 0.3 0.13}
     {MLN VSS ENABLE_N ENABLE 0.6 0.13}
+    {MB1N VSS TRIP_X TRIP_N 0.3 0.13}
+    {MB2N TRIP TRIP_N VSS 0.6 0.13}
+    {MTN TRIP_X RBL VSS 0.3 0.13}
     {MSN2 VSS ENABLE SE_X 2 0.13}
     {MSN1 SE_X TRIP_X SE_N 2 0.13}
     {MSN1 SE_N TRIP_X SE_X 2 0.13}
     {MSN2 SE_X ENABLE VSS 2 0.13}
     {MEN VSS SE_N SE 1.5 0.13}
     {MEN SE SE_N VSS 1.5 0.13}
-    {skip 4.05}
-    {MCN1 RING SE VSS 0.6 0.13}
-    {MCN2 RING TMODE_N VSS 0.3 0.13}
-    {MCN3 VSS RING_N RING 0.3 0.13}
-    {MAN4 RING_N RING VSS 0.3 0.13}
-    {MAN3 VSS RPRE_N SET_2 0.45 0.13}
-    {MAN2 SET_2 RBLOK SET_1 0.45 0.13}
-    {MAN1 SET_1 TMODE RING_N 0.45 0.13}
-    {MU1N RING_B RING VSS 0.3 0.13}
-    {MU2N VSS RING_B RING_D 0.6 0.13}
-    {MXN2 RING_D TMODE RWLEN 1 0.13}
-    {MXN1 RWLEN TMODE_N WLEN 1 0.13}
-    {MMN TMODE_N TMODE VSS 0.3 0.13}
-    {MRN VSS PRE_N PRE 0.3 0.13}
-    {MHN4 HOLD_2 PRE VSS 0.6 0.13}
-    {MHN3 RPRE_N TMODE_N HOLD_2 0.6 0.13}
-    {MHN1 RPRE_N TMODE HOLD_1 1 0.13}
-    {MHN2 HOLD_1 PRE_RING VSS 1 0.13}
-    {MPN1 VSS RING PRE_RING 0.3 0.13}
-    {MPN2 PRE_RING RWL VSS 0.3 0.13}
-    {MPN3 VSS RBLOK PRE_RING 0.3 0.13}
-} {
-    {MKP3 VSS RBLOK_N RBLOK_Y 0.15 0.13}
-    {MKP1 RBLOK_Y RBL RBLOK_N 0.9 0.13}
-    {MOP RBLOK RBLOK_N VDDP 1.2 0.13}
-    {MKP2 VDDP RBL RBLOK_Y 0.9 0.13}
-    {MTP VDDP RBL TRIP_X 4 0.13 2}
-    {MB1P VDDP TRIP_X TRIP_N 0.6 0.13}
-    {MB2P TRIP TRIP_N VDDP 1.2 0.13}
+}
+set se_gen_read_p {
     {MLP1 VDDP RD ENABLE_1 0.6 0.13}
     {MLP2 ENABLE_1 TMODE ENABLE_N 0.6 0.13}
     {MLP ENABLE ENABLE_N VDDP 0.6 0.13}
-    {MSP2 VDDP ENABLE SE_N 1 0.13}
+    {MB1P VDDP TRIP_X TRIP_N 0.6 0.13}
+    {MB2P TRIP TRIP_N VDDP 1.2 0.13}
+    {MTP VDDP RBL TRIP_X 4 0.13 2}
     {MSP1 SE_N TRIP_X VDDP 1 0.13}
+    {MSP2 VDDP ENABLE SE_N 1 0.13}
     {MEP VDDP SE_N SE 16 0.13 8}
-    {MCP1 VDDP SE RESET_1 1.2 0.13}
-    {MCP2 RESET_1 TMODE_N RESET_2 1.2 0.13}
-    {MCP3 RESET_2 RING_N RING 1.2 0.13}
-    {MAP4 RING_N RING SET_3 0.6 0.13}
-    {MAP1 SET_3 TMODE VDDP 0.6 0.13}
-    {MAP2 VDDP RBLOK SET_3 0.6 0.13}
-    {MAP3 SET_3 RPRE_N VDDP 0.6 0.13}
-    {MU1P VDDP RING RING_B 0.6 0.13}
-    {MU2P VDDP RING_B RING_D 1.2 0.13}
-    {MXP2 RING_D TMODE_N RWLEN 1 0.13}
-    {MXP1 RWLEN TMODE WLEN 1 0.13}
-    {MMP TMODE_N TMODE VDDP 0.6 0.13}
-    {MRP VDDP PRE_N PRE 0.6 0.13}
-    {MHP1 VDDP TMODE HOLD_3 1.2 0.13}
-    {MHP4 HOLD_3 PRE RPRE_N 1.2 0.13}
-    {MHP3 RPRE_N TMODE_N HOLD_3 1.2 0.13}
-    {MHP2 HOLD_3 PRE_RING VDDP 1.2 0.13}
+}
+
+# loop band: RBLOK detector, PRE_RING gate, RING_N gate, RING gate, RING delay
+set se_gen_loop_n {
+    {MKN2 VSS RBL RBLOK_X 0.45 0.13}
+    {MKN1 RBLOK_X RBL RBLOK_N 0.45 0.13}
+    {MKN3 VDDP RBLOK_N RBLOK_X 1.5 0.13}
+    {MON VSS RBLOK_N RBLOK 0.6 0.13}
+    {MPN3 VSS RBLOK PRE_RING 0.3 0.13}
+    {MPN2 PRE_RING RWL VSS 0.3 0.13}
+    {MPN1 VSS RING PRE_RING 0.3 0.13}
+    {MAN3 VSS RPRE_N SET_2 0.9 0.13}
+    {MAN2 SET_2 RBLOK SET_1 0.9 0.13}
+    {MAN1 SET_1 TMODE RING_N 0.9 0.13}
+    {MAN4 RING_N RING VSS 0.3 0.13}
+    {MCN3 VSS RING_N RING 0.3 0.13}
+    {MCN2 RING TMODE_N VSS 0.3 0.13}
+    {MCN1 VSS SE RING 0.6 0.13}
+    {MU1N RING_B RING VSS 0.3 0.13}
+    {MU2N VSS RING_B RING_D 0.6 0.13}
+}
+set se_gen_loop_p {
+    {MKP2 VDDP RBL RBLOK_Y 0.9 0.13}
+    {MKP1 RBLOK_Y RBL RBLOK_N 0.9 0.13}
+    {MKP3 VSS RBLOK_N RBLOK_Y 0.15 0.13}
+    {MOP VDDP RBLOK_N RBLOK 1.2 0.13}
     {MPP1 VDDP RING PRE_1 1.5 0.13}
     {MPP2 PRE_1 RBLOK PRE_2 1.5 0.13}
     {MPP3 PRE_2 RWL PRE_RING 1.5 0.13}
-} {} {} {share 1 pull 1}
+    {MAP2 VDDP RBLOK SET_3 0.6 0.13}
+    {MAP3 SET_3 RPRE_N VDDP 0.6 0.13}
+    {MAP1 VDDP TMODE SET_3 0.6 0.13}
+    {MAP4 SET_3 RING RING_N 0.6 0.13}
+    {MCP3 RING RING_N RESET_2 2.4 0.13}
+    {MCP2 RESET_2 TMODE_N RESET_1 2.4 0.13}
+    {MCP1 RESET_1 SE VDDP 2.4 0.13}
+    {MU1P VDDP RING RING_B 0.6 0.13}
+    {MU2P VDDP RING_B RING_D 1.2 0.13}
+}
+
+# control band: hold latch, PRE and TMODE_N inverters, RWLEN select
+set se_gen_control_n {
+    {MHN2 VSS PRE_RING HOLD_1 1 0.13}
+    {MHN1 HOLD_1 TMODE RPRE_N 1 0.13}
+    {MHN3 RPRE_N TMODE_N HOLD_2 0.6 0.13}
+    {MHN4 HOLD_2 PRE VSS 0.6 0.13}
+    {MRN VSS PRE_N PRE 0.3 0.13}
+    {MMN TMODE_N TMODE VSS 0.3 0.13}
+    {MXN1 WLEN TMODE_N RWLEN 1 0.13}
+    {MXN2 RWLEN TMODE RING_D 1 0.13}
+}
+set se_gen_control_p {
+    {MHP2 VDDP PRE_RING HOLD_3 1.2 0.13}
+    {MHP3 HOLD_3 TMODE_N RPRE_N 1.2 0.13}
+    {MHP4 RPRE_N PRE HOLD_3 1.2 0.13}
+    {MHP1 HOLD_3 TMODE VDDP 1.2 0.13}
+    {MRP VDDP PRE_N PRE 0.6 0.13}
+    {MMP TMODE_N TMODE VDDP 0.6 0.13}
+    {MXP1 WLEN TMODE RWLEN 1 0.13}
+    {MXP2 RWLEN TMODE_N RING_D 1 0.13}
+}
+
+# contacted columns of each net in a row drawn by row_cell with sharing on,
+# following its placement step by step
+proc se_gen_columns {devices} {
+    set columns [dict create]
+    set x 0.8
+    set previous {}
+    foreach device [expand $devices 1] {
+        lassign $device name s g d w l
+        if {$previous ne {}} {
+            lassign $previous last_net last_x
+            if {$d eq $last_net && $s ne $last_net} { lassign [list $d $s] s d }
+            if {$s eq $last_net} { set x $last_x }
+        }
+        set pitch [fit [expr {max(0.46, 0.22 + $l / 2.0)}]]
+        set xs [fit $x]
+        set xg [fit [expr {$x + $pitch}]]
+        set xd [fit [expr {$x + 2 * $pitch}]]
+        dict lappend columns $s $xs
+        dict lappend columns $d $xd
+        if {!($previous ne {} && [lindex $previous 2] eq $name && [lindex $previous 3] eq $g
+                && $xs == [lindex $previous 1])} {
+            dict lappend columns $g $xg
+        }
+        set x [expr {$xd + 0.15 + 0.25 + 0.15}]
+        set previous [list $d $xd $name $g]
+    }
+    return $columns
+}
+
+foreach band {read loop control} {
+    row_cell se_gen_$band {} VSS VDDP [set se_gen_${band}_n] [set se_gen_${band}_p] {} {} \
+        [dict create share 1 pull 1 rail [expr {$band eq "control" ? "full" : "short"}]]
+    set se_gen_cols($band) [se_gen_columns [set se_gen_${band}_p]]
+    lassign $port_at(se_gen_$band,size) se_gen_w($band) se_gen_h($band)
+}
+
+# band origins; the loop band is flipped about its origin
+proc se_gen_x {band x} {
+    global se_gen_x0
+    fit [expr {$se_gen_x0($band) + $x}]
+}
+
+proc se_gen_y {band y} {
+    global se_gen_y0
+    fit [expr {$band eq "loop" ? $se_gen_y0($band) - $y : $se_gen_y0($band) + $y}]
+}
+
+proc se_gen_track {band net} {
+    global port_at
+    se_gen_y $band [lindex $port_at(se_gen_$band,$net) 1]
+}
+
+# the nearest pair of PMOS columns of net in two bands
+proc se_gen_pair {net one two} {
+    global se_gen_cols
+    set best {}
+    foreach a [dict get $se_gen_cols($one) $net] {
+        foreach b [dict get $se_gen_cols($two) $net] {
+            set xa [se_gen_x $one $a]
+            set xb [se_gen_x $two $b]
+            if {$best eq {} || abs($xa - $xb) < abs([lindex $best 0] - [lindex $best 1])} {
+                set best [list $xa $xb]
+            }
+        }
+    }
+    return $best
+}
+
+proc se_gen_cross {net one two jog} {
+    lassign [se_gen_pair $net $one $two] xa xb
+    set ya [se_gen_track $one $net]
+    set yb [se_gen_track $two $net]
+    if {$xa == $xb} {
+        rect m3 [expr {$xa - 0.1}] [expr {min($ya, $yb)}] [expr {$xa + 0.1}] [expr {max($ya, $yb)}]
+        return
+    }
+    rect m3 [expr {$xa - 0.1}] [expr {min($ya, $jog)}] [expr {$xa + 0.1}] [expr {max($ya, $jog)}]
+    via3 $xa $jog
+    rect m4 [expr {min($xa, $xb) - 0.1}] [expr {$jog - 0.1}] [expr {max($xa, $xb) + 0.1}] [expr {$jog + 0.1}]
+    via3 $xb $jog
+    rect m3 [expr {$xb - 0.1}] [expr {min($yb, $jog)}] [expr {$xb + 0.1}] [expr {max($yb, $jog)}]
+}
+
+# RBL runs straight up from the trip inverter to the detector, and RPRE_N
+# straight up from the hold latch to the RING_N gate
+set se_gen_x0(read) 0.0
+set se_gen_x0(loop) [fit [expr {[lindex [dict get $se_gen_cols(read) RBL] 0] - [lindex [dict get $se_gen_cols(loop) RBL] 0]}]]
+set se_gen_x0(control) [fit [expr {$se_gen_x0(loop) + [lindex [dict get $se_gen_cols(loop) RPRE_N] 0] - [lindex [dict get $se_gen_cols(control) RPRE_N] 0]}]]
+set se_gen_shift [fit [expr {0.6 - min($se_gen_x0(read), $se_gen_x0(loop), $se_gen_x0(control))}]]
+foreach band {read loop control} { set se_gen_x0($band) [fit [expr {$se_gen_x0($band) + $se_gen_shift}]] }
+set y_vddp [lindex $port_at(se_gen_read,rails) 1]
+set se_gen_y0(read) 0.0
+set se_gen_y0(loop) [fit [expr {$y_vddp + [lindex $port_at(se_gen_loop,rails) 1]}]]
+set se_gen_y0(control) [fit [expr {$se_gen_y0(loop) - 0.34}]]
+set y_vss [fit [expr {$se_gen_y0(control) + 0.17}]]
+set y_top [se_gen_y control [lindex $port_at(se_gen_control,rails) 1]]
+set se_gen_right 0.0
+foreach band {read loop control} {
+    set se_gen_right [expr {max($se_gen_right, $se_gen_x0($band) + $se_gen_w($band))}]
+}
+set se_gen_right [fit $se_gen_right]
+
+fresh se_gen_bands
+getcell se_gen_read child 0 0 parent $se_gen_x0(read)um 0um
+getcell se_gen_loop v child 0 0 parent $se_gen_x0(loop)um $se_gen_y0(loop)um
+getcell se_gen_control child 0 0 parent $se_gen_x0(control)um $se_gen_y0(control)um
+
+# the VDDP taps coincide, and the well must enclose them where only one band is drawn
+rect nwell 0 [expr {$y_vddp - 0.6}] $se_gen_right [expr {$y_vddp + 0.6}]
+
+# crossings
+se_gen_cross RBL read loop 0
+se_gen_cross SE read loop [expr {$y_vddp - 0.45}]
+se_gen_cross TMODE read loop [expr {$y_vddp + 0.45}]
+se_gen_cross RPRE_N loop control 0
+foreach net {PRE_RING TMODE_N TMODE RING_D} jog {-1.1 -0.55 0.55 1.1} {
+    se_gen_cross $net loop control [expr {$y_vss + $jog}]
+}
+
+# VSS rails joined at the left edge, VDDP rails at the right
+foreach y [list 0.17 $y_vddp $y_vss] bands {read {read loop} {loop control}} {
+    set x [tcl::mathfunc::min {*}[lmap band $bands {set se_gen_x0($band)}]]
+    rect m1 0 [expr {$y - 0.17}] [expr {$x + 0.3}] [expr {$y + 0.17}]
+}
+via1 0.2 0.17
+via1 0.2 $y_vss
+rect m2 0.1 0.17 0.3 $y_vss
+set x_strap [fit [expr {$se_gen_right + 0.3}]]
+foreach y [list $y_vddp $y_top] x [list $se_gen_x0(read) $se_gen_x0(control)] {
+    rect m1 $x [expr {$y - 0.17}] [expr {$x_strap + 0.13}] [expr {$y + 0.17}]
+    via1 $x_strap $y
+}
+rect m2 [expr {$x_strap - 0.1}] $y_vddp [expr {$x_strap + 0.1}] $y_top
+
+file delete -force se_gen.mag
+flatten se_gen
+load se_gen
+foreach band {read loop control} nets {{RBL TRIP RD SE} {RWL RBLOK} {WLEN PRE_N TMODE RWLEN RPRE_N}} {
+    foreach net $nets {
+        pin $net m2 [se_gen_x $band [expr {[lindex $port_at(se_gen_$band,$net) 0] + 0.02}]] [se_gen_track $band $net]
+    }
+}
+pin VSS m1 0.15 0.17
+pin VDDP m1 0.15 $y_vddp
+save se_gen
+gds write se_gen.gds
 
 # trim load, sizes as in cells/trim_load.sch
 set trim_switch_w 0.6
@@ -697,7 +973,7 @@ lappend trim_p {MI0P T0_N T0 VDDP 0.45 0.13} {MI1P T1_N T1 VDDP 0.45 0.13}
 row_cell trim_load {RBL T0 T1 VDDP VSS} VSS VDDP $trim_n $trim_p {RBL}
 
 # RBL precharge device of the replica column
-set rbl_pre_w 1.0
+set rbl_pre_w 3.0
 row_cell rbl_pre {RBL RPRE_N VDDP} VSS VDDP {} [list [list MPRE RBL RPRE_N VDDP $rbl_pre_w 0.13]] {RBL}
 
 # replica column: replica cells at the bottom next to the trim load, dummies

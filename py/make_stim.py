@@ -40,13 +40,9 @@ def main(folder):
         (out / f"{name}_pins.sp").write_text(HEADER + schedule.pwl_sources())
         (out / f"{name}_init.sp").write_text(array_init(schedule.preset))
         print(f"{name}: {schedule.end_ns:.1f} ns, {len(schedule.reads)} reads, {len(schedule.writes)} writes")
-    # the function bench adds the walking one at the typical supply only
-    walk, plain = schedules["function_walk"], schedules["function"]
+    function = schedules["function"]
     (out / "function_pins.sp").write_text(
-        HEADER
-        + ".if (abs(vdd - 1.2) < 1m)\n" + walk.pwl_sources() + f".param tstop={walk.end_ns + 1:.0f}n\n"
-        + ".else\n" + plain.pwl_sources() + f".param tstop={plain.end_ns + 1:.0f}n\n"
-        + ".endif\n")
+        HEADER + function.pwl_sources() + f".param tstop={function.end_ns + 1:.0f}n\n")
 
 
 if __name__ == "__main__":

@@ -18,15 +18,6 @@ def supply():
     return float(value)
 
 
-def pick(waves, candidates):
-    """The schedule whose length matches the simulated time."""
-    for schedule in candidates:
-        if abs(waves.end * 1e9 - schedule.end_ns) < 1.5:
-            return schedule
-    raise VoidFigure(f"no schedule ends at {waves.end * 1e9:.1f} ns")
-
-
-
 def ends_with(waves, schedule):
     if abs(waves.end * 1e9 - schedule.end_ns) >= 1.5:
         raise VoidFigure(f"the run ends at {waves.end * 1e9:.1f} ns, its schedule at {schedule.end_ns:.1f} ns")
@@ -34,7 +25,7 @@ def ends_with(waves, schedule):
 
 
 def function(waves, vdd):
-    schedule = pick(waves, [programs.function(False), programs.function(True)])
+    schedule = ends_with(waves, programs.function())
     return {"errors": measures.function_errors(waves, schedule, vdd)}
 
 

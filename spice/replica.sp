@@ -19,9 +19,10 @@ xdummy13 RBL VDDA VSS dummy_cell
 xdummy14 RBL VDDA VSS dummy_cell
 xdummy15 RBL VDDA VSS dummy_cell
 
-xprecharge RBL RPRE_N VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+* 3 um restores rbl quickly, which paces the test loop's restore phase
+xprecharge RBL RPRE_N VDDP VDDP sg13_lv_pmos w=3u l=0.13u
 xtrim RBL T0 T1 VDDP VSS trim_load
 
-* rbl wire, 16 cells at 2.6 um
-cwire RBL VSS 8f
+* rbl wire and coupling as extracted from the drawn column, where runs with the layout drop it
+cwire RBL VSS 14f
 .ends

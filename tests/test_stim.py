@@ -1,7 +1,7 @@
 import pytest
 
 from bagrbl import programs
-from bagrbl.stim import Program, Schedule
+from bagrbl.stim import WORD_MASK, Program, Schedule, checkerboard
 
 
 def test_write_then_read_expects_the_written_word():
@@ -40,11 +40,17 @@ def test_two_changes_within_an_edge_fail():
 
 
 def test_function_program_covers_both_patterns_and_a_wake():
-    schedule = programs.function(walking_one=True)
-    expected = {read.expected for read in schedule.reads}
-    assert {0x5555, 0xAAAA} <= expected
-    assert {1 << bit for bit in range(16)} <= expected
+    schedule = programs.function()
+    assert schedule.period_ns >= 5.0
     assert len(schedule.sleeps) == 1
     rise, fall = schedule.sleeps[0]
-    last_write = max(write.clk_ns for write in schedule.writes if write.clk_ns < rise)
+    before = [read for read in schedule.reads if read.clk_ns < rise]
+    after = [read for read in schedule.reads if read.clk_ns > fall]
+    assert [(read.address, read.expected) for read in before] == [
+        (address, checkerboard(address)) for address in range(16)]
+    assert [(read.address, read.expected) for read in after] == [
+        (address, checkerboard(address) ^ WORD_MASK) for address in range(16)]
+    assert len(schedule.writes) == 32
+    last_write = max(write.clk_ns for write in schedule.writes)
+    assert last_write < rise
     assert rise - last_write == pytest.approx(0.3)

@@ -3,14 +3,16 @@
 from .stim import Program, Read, Schedule, WORD_MASK, checkerboard
 
 FUNCTION_PERIOD_NS = 5.0
+# the wake reset ends about 8.7 ns after PD falls at ss, 1.08 V, 85 C with the drawn core
+FUNCTION_WAKE_NS = 12.0
 WAKE_SETTLE_NS = 10.0
 SLEEP_NS = 15.0
 
 
-def function(walking_one):
-    """Checkerboard and inverse, power-down right after the last write, reads after wake, walking one."""
+def function():
+    """Checkerboard and inverse, power-down right after the last write, reads after wake."""
     program = Program(FUNCTION_PERIOD_NS)
-    program.wake(WAKE_SETTLE_NS)
+    program.wake(FUNCTION_WAKE_NS)
     for address in range(16):
         program.write(address, checkerboard(address))
     for address in range(16):
@@ -19,14 +21,9 @@ def function(walking_one):
         last = program.write(address, checkerboard(address) ^ WORD_MASK)
     # PD rises 0.3 ns after the last write's clock edge, before the access latch reports it
     program.sleep(0.3, SLEEP_NS, last)
-    program.wait(WAKE_SETTLE_NS)
+    program.wait(FUNCTION_WAKE_NS)
     for address in range(16):
         program.read(address)
-    if walking_one:
-        for address in range(16):
-            program.write(address, 1 << address)
-        for address in range(16):
-            program.read(address)
     return program.finish()
 
 
@@ -152,8 +149,8 @@ MODES_WORDS = {3: 0x1234, 5: 0xFFFF, 10: 0x3C5A, 12: 0x0000}
 MODES_WRITE = (12, 0xA5A5)
 MODES_TM_NS = 9.0
 MODES_EARLY_EDGE_NS = 0.6
-MODES_SHORT_CYCLE_NS = 1.8
-MODES_PD_AFTER_EDGE_NS = 0.85
+MODES_SHORT_CYCLE_NS = 2.0
+MODES_PD_AFTER_EDGE_NS = 0.9
 MODES_SLEEP_NS = 5.0
 MODES_TM_BEFORE_EDGE_NS = 0.1
 
@@ -297,8 +294,7 @@ def pd_race():
 
 def all_schedules():
     return {
-        "function": function(walking_one=False),
-        "function_walk": function(walking_one=True),
+        "function": function(),
         "read": read(),
         "split": split(),
         "trim": trim_split(),

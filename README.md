@@ -49,62 +49,60 @@ precharge and sense amplifier) is also drawn in Magic from `layout/core.tcl`, de
 
 ## Results
 
-The figures below come from the schematic (leaf cells netlisted from xschem, SPICE levels above them,
-estimated wire loads), not from the extracted core, which is drawn and checked in `signoff/core.toml` but
-not yet simulated inside the macro (see below). Rows marked "sign-off" come from the one whole `.ci/run` of
-commit 70789f6 on a clean clone (`signoff run signoff/bagrbl.toml`); rows marked "sim" come from
-`signoff sim signoff/bagrbl.toml BENCH --corner C` runs of the same circuits while designing.
+The macro's rows are simulated with the drawn core extracted: the precharge, sense amplifier, SE
+generator and the whole replica column (its cells, trim load, RBL precharge and wire) come from
+`signoff/core.toml`'s layouts through their `layout` keys in `signoff/bagrbl.toml`. Everything else is
+schematic (leaf cells netlisted from xschem, SPICE levels above them, estimated wire loads). Rows marked
+"drawn core, sim" come from `signoff sim signoff/bagrbl.toml BENCH --corner C` runs of this tree on
+2026-12-23; rows marked "schematic, sign-off" come from the whole `.ci/run` of commit 70789f6, before the
+core was placed in the macro, and were not rerun since at those corners.
 
 | Row | Limit | Figure | Case | Status |
 |---|---|---|---|---|
-| access_time (read.access_ns, 1.08 V, 0 and 85 C) | at most 4.5 ns | 3.03 ns | ss, 0 C | met on the schematic at all 10 runs (sign-off); the row asks for the extracted core |
-| access_time_stretch | at most 3.0 ns | 3.03 ns | ss, 0 C | missed by 0.03 ns (stretch, gates nothing); 2.98 ns in a sim run before the last mode-change repairs |
-| split (split.split_mv, 10 fixed-seed samples a corner) | at least 80 mV | 429 mV | sf, sample 1 | met in all 50 runs (sign-off) |
-| wake_up (wake.wake_ns, 1.08 V, 0 and 85 C) | at most 30 ns | 12.1 ns | ss, 85 C | met in all 10 runs (sign-off) |
-| standby (standby.array_na, ff, 1.32 V, 85 C) | at most 1000 nA | 425 nA | ff | met (sign-off); the whole macro draws 908 nA asleep (macro_na) |
+| access_time (read.access_ns, 1.08 V, 0 and 85 C) | at most 4.5 ns | 3.27 ns | ss, 0 C | met (drawn core, sim, ss); 3.03 ns worst of 10 runs (schematic, sign-off) |
+| access_time_stretch | at most 3.0 ns | 3.27 ns | ss, 0 C | missed (stretch, gates nothing) |
+| split (split.split_mv, 10 fixed-seed samples a corner) | at least 80 mV | 674 mV without mismatch | sf, 1.08 V | met (drawn core, sim, no mismatch); 429 mV worst of 50 runs with mismatch (schematic, sign-off) |
+| wake_up (wake.wake_ns, 1.08 V, 0 and 85 C) | at most 30 ns | 15.3 ns | ss, 85 C | met (drawn core, sim, ss); the wake reset ends 8.7 ns after PD falls, and the bench clocks every 3 ns |
+| standby (standby.array_na, ff, 1.32 V, 85 C) | at most 1000 nA | 425 nA | ff | met (drawn core, sim); the whole macro draws 907 nA asleep (macro_na) |
 | standby_stretch | at most 500 nA | 425 nA | ff | met (stretch) |
-| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.94 pJ | tt | met (sign-off), with 2% margin |
-| function_typical, function_corners (function.errors) | 0 | 0 | all 21 runs | met (sign-off), with the walking one at tt, 1.2 V |
-| loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 14.4 ns | ss, 1.08 V | met in the 6 of 12 sign-off runs finished when this was written, and at tt and ss (sim) |
-| modes (modes.errors, tt), the project's own | 0 | 0 | tt | met (sim); 17 before the mode repairs |
-| pd_race (pd_race.errors, tt, PD -0.5 to +1.0 ns about a write edge), the project's own | 0 | 0 in 16 runs | tt | met (sim) |
+| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 3.13 pJ | tt | missed (drawn core, sim); 2.94 pJ on the schematic; listed in `signoff/pending` |
+| function_typical, function_corners (function.errors) | 0 | 0 | tt, five runs; ss, 1.08 V, 85 C | met (drawn core, sim: the tt runs at a 4.5 ns period and 10 ns wake wait before the SE generator was redrawn, the ss run as committed); 0 in all 21 runs (schematic, sign-off) |
+| loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 19.1 ns | ss, 1.08 V, 0 C | met (drawn core, sim, ss and sf at 1.08 V); 12.99 ns at ss, 1.32 V and 14.6 ns at sf, 1.08 V |
+| modes (modes.errors, tt), the project's own | 0 | 0 | tt | met (drawn core, sim); 8 before the short-cycle case was retimed to the drawn core's BUSY |
+| pd_race (pd_race.errors, tt, PD -0.5 to +1.0 ns about a write edge), the project's own | 0 | 0 in 16 runs | tt | met (drawn core, sim) |
 | counter_clock, signature_fit, model_agreement, logic_*, flow_* | | none | | pending: not built |
 
-Other figures of the same runs (schematic):
+Other figures (drawn core unless marked):
 
 | Figure | Value | Run |
 |---|---|---|
-| Peak VDD current at wake (wake.peak_ma) | 1.5 to 2.6 mA over the 10 runs, highest at fs, 0 C (was 5.7 mA) | wake, sign-off |
-| VDDP slope at wake | 0.5 V/ns (was about 3 V/ns) | wake, tt, 1.08 V, 85 C |
-| Lowest data bitline of a read (split.bitline_low_v) | 0.12 V | split, sf, 10 samples (sim) |
-| Lowest data bitline of a read | 0.26 V (was 0.02 V) | read, tt, 1.08 V, 85 C, probed |
-| Split at codes 0 to 3 (trim.split_mv_codeN) | 519, 576, 640, 720 mV | trim, tt, 1.2 V |
-| Loop period at codes 0 to 3 | 2.46, 2.69, 2.98, 3.27 ns | osc, tt, 1.08 V |
-| Loop period at codes 0 to 3 | 3.12, 3.47, 3.89, 4.27 ns | osc, ss, 1.08 V, 0 C |
-| Divided loop frequency at code 0 | 157 MHz | osc, tt, 1.32 V, 0 C |
-| Sense-amplifier offset, 3 sigma, 50 seeds | 58.4, 52.7, 56.9, 61.7 mV at tt, ss, sf, fs | `make crossings` (benches/blocks/blocks.toml), commit 128df62 cells |
-| CLK to DONE low (end of a read) | 4.25 ns | read, ss, 1.08 V, 0 C, probed |
+| Peak VDD current at wake (wake.peak_ma) | 1.9 and 1.7 mA at ss, 0 and 85 C; 1.5 to 2.6 mA over 10 schematic runs (was 5.7 mA) | wake, ss (sim); sign-off of 70789f6 |
+| Lowest data bitline of a read (split.bitline_low_v) | 0.21 V | split, sf, 1.08 V, no mismatch (sim) |
+| Loop period at codes 0 to 3 | 4.12, 4.36, 4.64, 4.90 ns | osc, ss, 1.08 V, 85 C (sim) |
+| Loop period at codes 0 to 3 | 3.18, 3.36, 3.57, 3.76 ns | osc, sf, 1.08 V, 85 C (sim) |
+| Loop period at codes 0 to 3 | 3.62, 4.02, 4.46, 4.81 ns | osc, tt, 1.08 V, before the loop devices were resized (sim) |
+| Sense-amplifier decision, 50 mV split | 0.35 ns at tt, 0.57 ns at ss | `signoff/core.toml`, drawn block |
+| Sense-amplifier offset, 3 sigma, 50 seeds | 44 mV at tt | `benches/blocks/blocks.toml`, schematic of the redrawn cell |
+| CLK to DONE low (end of a read) | 4.69 ns | read, ss, 1.08 V, 0 C, probed |
+| Read energy by block | control 0.88, SE generator and SE 0.53, sense amplifiers 0.49, Q outputs 0.39, bitline restore 0.37, decoder 0.28, wordline stop 0.16 pJ | energy, tt, 1.2 V, ammeters in a scratch copy of the deck |
 
-The shortest cycle is 4.5 ns: a read at ss, 1.08 V, 0 C ends (DONE low) 4.25 ns after its clock edge, and an
-edge that comes while an access is busy is ignored. The function bench runs at 5 ns.
+The shortest cycle is 5.0 ns: with the drawn core a read at ss, 1.08 V, 0 C ends (DONE low) 4.69 ns after
+its clock edge. An edge that comes while an access is busy is ignored. The function bench runs at 5.0 ns
+and waits 12 ns after each wake.
 
-A read's wordlines now end two gates after RBL trips, so the bitlines no longer fall to 0 V, but the
-bitline still falls at about 2 V/ns and se fires about 0.24 ns after the wordline, so the lowest bitline
-stays below half supply. The staged header and its 5 pF of decoupling cut the wake current and the
-standby current; the wake time rose from 9 to 12 ns.
+A read's wordlines end two gates after RBL trips, so the bitlines no longer fall to 0 V, but the bitline
+falls at about 2.4 V/ns at tt and se fires about 0.34 ns after the wordline, so the lowest bitline stays
+below half supply.
 
 The drawn core passes DRC, LVS and extraction in `signoff/core.toml`, with one row on each drawn block and a
-planted layout fault (`tests/faults/sense_input_width.patch`, caught by LVS). Its extracted netlists are not
-yet in the macro's rows: with the first cut of the sense amplifier and SE generator (52 and 205 fF of their
-own wiring) the energy bench at tt, 1.2 V gave 4.12 pJ against 3 pJ. The second cut (41.6 and 104.8 fF) was
-not simulated in the macro.
-
-The crossings of the block benches (ss with bcs passives, ff at 1.08 V with wcs passives) are in
-`doc/crossings.rst`; every block works there.
+planted layout fault (`tests/faults/sense_input_width.patch`, caught by LVS). The crossings of the block
+benches (ss with bcs passives, ff at 1.08 V with wcs passives) in `doc/crossings.rst` were run on the cells
+of commit 128df62 and not again since the sense amplifier and SE generator were redrawn.
 
 The read, split, trim, wake, energy and standby benches read words that the array holds from power-up
 through initial conditions (`build/stim/NAME_init.sp`); the function, modes and pd_race benches write their
-data through the pins.
+data through the pins. Only the bit cell and the drawn cells carry junction areas; the other leaf
+schematics give their devices none.
 
 What is not met or not built stands in `signoff/pending`, with its reason.
 
@@ -131,8 +129,8 @@ specification remain on `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 ## Simulation time
 
 Each macro testbench run is single-threaded. Minutes of one run, from the run folders of the whole `.ci/run`
-of commit 70789f6 (eight runs in parallel on an eight-core machine, so each is somewhat slower than alone),
-except where the note says otherwise:
+of commit 70789f6 (schematic core, eight runs in parallel on an eight-core machine, so each is somewhat
+slower than alone), except where the note says otherwise:
 
 | Bench | Runs in sign-off | Minutes a run | Note |
 |---|---|---|---|
@@ -140,17 +138,17 @@ except where the note says otherwise:
 | split | 50 | 1.3 to 1.8 | two reads of preset complementary words |
 | wake | 10 | 2.0 to 2.3 | |
 | standby | 1 | 2.0 | 20 us asleep from power-up |
-| energy | 1 | 2.1 | four reads of preset words |
-| function | 21 | 19.5 to 21.4 in the first 4 runs; all 21 took about 65 minutes wall | 64 accesses and a power-down; 96 accesses at 1.2 V |
-| osc | 12 | about 2.5 (sim) | the ring runs through the whole run |
+| energy | 1 | 2.1 | four reads of preset words; 1.9 with the drawn core (sim) |
+| function | 21 | 16.9 to 20.1 with the drawn core (five tt runs, sim, 4.5 ns period) | 64 accesses and a power-down; the walking one was dropped |
+| osc | 12 | about 3.7 with the drawn core (sim) | the ring runs through the whole run |
 | modes | 1 | about 4.5 (sim) | four mode-change cases |
 | pd_race | 16 | about 1.5 (sim) | one PD offset a run |
-| signoff/core.toml | whole | 12 s wall | DRC, LVS, extraction, four block rows, one fault |
+| signoff/core.toml | whole | 15 s wall | DRC, LVS, extraction, four block rows, one fault |
 | trim | not in sign-off | about 2 (sim) | split at each code |
 
-In all, CI needs about 600 CPU minutes; the function bench, run at 21 corners, is two thirds of it. Its
-50 ps step limit could not be raised (see `doc/failures.rst`), so one function run still takes about 20 CPU
-minutes rather than 10, and the whole run on eight cores takes over an hour, over the 30-minute aim.
+In all, CI needs about 560 CPU minutes, and the function bench, run at 21 corners, is two thirds of it.
+Its 50 ps step limit could not be raised (see `doc/failures.rst`), so one function run takes about 18 CPU
+minutes rather than 10, and the whole run on eight cores takes about 75 minutes.
 
 ## Repository
 
