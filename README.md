@@ -128,27 +128,29 @@ specification remain on `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
 ## Simulation time
 
-Each macro testbench run is single-threaded. Minutes of one run, from the run folders of the whole `.ci/run`
-of commit 70789f6 (schematic core, eight runs in parallel on an eight-core machine, so each is somewhat
-slower than alone), except where the note says otherwise:
+Each macro testbench run is single-threaded. Minutes of one run (wall time of its run folder, eight runs in
+parallel on an eight-core machine, so each is slower than alone), from the clean-clone `.ci/run` of commit
+014b1ec with the drawn core in the macro, except where the note says otherwise:
 
 | Bench | Runs in sign-off | Minutes a run | Note |
 |---|---|---|---|
-| read | 10 | 1.3 to 1.4 | two reads of preset words after a wake |
-| split | 50 | 1.3 to 1.8 | two reads of preset complementary words |
-| wake | 10 | 2.0 to 2.3 | |
-| standby | 1 | 2.0 | 20 us asleep from power-up |
-| energy | 1 | 2.1 | four reads of preset words; 1.9 with the drawn core (sim) |
-| function | 21 | 16.9 to 20.1 with the drawn core (five tt runs, sim, 4.5 ns period) | 64 accesses and a power-down; the walking one was dropped |
-| osc | 12 | about 3.7 with the drawn core (sim) | the ring runs through the whole run |
+| read | 10 | 1.2 to 1.4 | two reads of preset words after a wake |
+| split | 50 | 1.2 to 1.5 | two reads of preset complementary words |
+| wake | 10 | 1.7 to 2.0 | |
+| standby | 1 | 1.9 | 20 us asleep from power-up |
+| energy | 1 | 2.2 | four reads of preset words |
+| function | 21 | 17.0 to 20.6 in the first 16 runs | 64 accesses and a power-down at a 5 ns period |
+| osc | 12 | 8.3 to 8.9 in the first 3 runs | the ring runs through the whole run at a 20 ps step limit |
 | modes | 1 | about 4.5 (sim) | four mode-change cases |
 | pd_race | 16 | about 1.5 (sim) | one PD offset a run |
-| signoff/core.toml | whole | 15 s wall | DRC, LVS, extraction, four block rows, one fault |
+| signoff/core.toml | whole | 11 s wall | DRC, LVS, extraction, four block rows, one fault |
 | trim | not in sign-off | about 2 (sim) | split at each code |
 
-In all, CI needs about 560 CPU minutes, and the function bench, run at 21 corners, is two thirds of it.
-Its 50 ps step limit could not be raised (see `doc/failures.rst`), so one function run takes about 18 CPU
-minutes rather than 10, and the whole run on eight cores takes about 75 minutes.
+In all, CI needs about 650 CPU minutes, and the function bench, run at 21 corners, is about 60% of it. Its
+50 ps step limit could not be raised (see `doc/failures.rst`), so one function run takes about 18 CPU
+minutes rather than 10. With the drawn core the osc bench takes about 8.5 minutes a run, three times the
+schematic's. The clean-clone run had 5 function runs, 9 osc runs, modes and pd_race left after 62 minutes, so it
+is estimated at about 85 minutes, over the 75-minute aim.
 
 ## Repository
 
