@@ -139,18 +139,18 @@ parallel on an eight-core machine, so each is slower than alone), from the clean
 | wake | 10 | 1.7 to 2.0 | |
 | standby | 1 | 1.9 | 20 us asleep from power-up |
 | energy | 1 | 2.2 | four reads of preset words |
-| function | 21 | 17.0 to 20.6 in the first 16 runs | 64 accesses and a power-down at a 5 ns period |
-| osc | 12 | 8.3 to 8.9 in the first 3 runs | the ring runs through the whole run at a 20 ps step limit |
-| modes | 1 | about 4.5 (sim) | four mode-change cases |
-| pd_race | 16 | about 1.5 (sim) | one PD offset a run |
+| function | 21 | 16.5 to 20.6 | 64 accesses and a power-down at a 5 ns period |
+| osc | 12 | 7.3 to 8.9 | the ring runs through the whole run at a 20 ps step limit |
+| modes | 1 | 3.7 | four mode-change cases |
+| pd_race | 16 | 1.2 to 1.4 | one PD offset a run |
 | signoff/core.toml | whole | 11 s wall | DRC, LVS, extraction, four block rows, one fault |
 | trim | not in sign-off | about 2 (sim) | split at each code |
 
 In all, CI needs about 650 CPU minutes, and the function bench, run at 21 corners, is about 60% of it. Its
 50 ps step limit could not be raised (see `doc/failures.rst`), so one function run takes about 18 CPU
 minutes rather than 10. With the drawn core the osc bench takes about 8.5 minutes a run, three times the
-schematic's. The clean-clone run had 5 function runs, 9 osc runs, modes and pd_race left after 62 minutes, so it
-is estimated at about 85 minutes, over the 75-minute aim.
+schematic's. The clean-clone run took 77 minutes wall and 607 CPU minutes, over the 75-minute aim; it ended
+SIGNOFF OPEN.
 
 ## Repository
 
