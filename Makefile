@@ -75,12 +75,15 @@ block: netlists
 # block benches at the ordinary slow and fast corners and at their crossings with the
 # passives, outside CI; the sense amplifier runs its 50 mismatch samples at each corner
 CROSSING_CORNERS := ss,ff,ss_cross,ff_cross
+# the offset also at the skewed corners sf and fs, where the pair and the latch differ most
+OFFSET_CORNERS := ss,sf,fs,ff,ss_cross,ff_cross
 .PHONY: crossings
 
 crossings: netlists
 	@status=0; \
 	for bench in column decoder aon replica_loop sense_offset; do \
-	  signoff sim benches/blocks/blocks.toml $$bench --corner $(CROSSING_CORNERS) -j 2 \
+	  corners=$(CROSSING_CORNERS); [ $$bench = sense_offset ] && corners=$(OFFSET_CORNERS); \
+	  signoff sim benches/blocks/blocks.toml $$bench --corner $$corners -j 3 \
 	    --out build/crossings/$$bench > build/crossings-$$bench.log 2>&1 || status=1; \
 	  tail -n 4 build/crossings-$$bench.log; \
 	done; \

@@ -65,13 +65,13 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l37 lab=qb}
 C {lab_pin.sym} 980 0 0 0 {name=l38 lab=q}
 C {lab_pin.sym} 1020 30 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l40 lab=VSS}
-T {busy buffer: two stages into the wlen chain, precharge and write enable} 1180 -480 0 0 0.2 0.2 {}
+T {busy buffer: two stages into the wlen chain, precharge and write enable; the falling busy_n starts every access, so its NMOS is doubled} 1180 -480 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1200 -300 0 0 {name=MP6 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l41 lab=VDDP}
 C {lab_pin.sym} 1180 -300 0 0 {name=l42 lab=q}
 C {lab_pin.sym} 1220 -270 0 0 {name=l43 lab=busy_n}
 C {lab_pin.sym} 1220 -300 0 0 {name=l44 lab=VDDP}
-C {sym/nfet.sym} 1200 0 0 0 {name=MN6 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 1200 0 0 0 {name=MN6 w=0.6u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l45 lab=busy_n}
 C {lab_pin.sym} 1180 0 0 0 {name=l46 lab=q}
 C {lab_pin.sym} 1220 30 0 0 {name=l47 lab=VSS}

@@ -31,13 +31,13 @@ C {lab_pin.sym} 1120 -30 0 0 {name=l13 lab=Q_N}
 C {lab_pin.sym} 1080 0 0 0 {name=l14 lab=BIT}
 C {lab_pin.sym} 1120 30 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 1120 0 0 0 {name=l16 lab=VDD}
-T {driver for 25 fF with 0.1 ns edges} 160 265 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 200 220 0 0 {name=MNQ w=1.5u l=0.13u ng=2 model=sg13_lv_nmos spiceprefix=X}
+T {driver for 25 fF with 0.15 ns edges, kept small for read energy} 160 265 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 200 220 0 0 {name=MNQ w=1u l=0.13u ng=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 190 0 0 {name=l17 lab=Q}
 C {lab_pin.sym} 180 220 0 0 {name=l18 lab=Q_N}
 C {lab_pin.sym} 220 250 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 220 220 0 0 {name=l20 lab=VSS}
-C {sym/pfet.sym} 500 220 0 0 {name=MPQ w=2.4u l=0.13u ng=2 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 500 220 0 0 {name=MPQ w=1.6u l=0.13u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 190 0 0 {name=l21 lab=Q}
 C {lab_pin.sym} 480 220 0 0 {name=l22 lab=Q_N}
 C {lab_pin.sym} 520 250 0 0 {name=l23 lab=VDD}

@@ -57,8 +57,8 @@ C {lab_pin.sym} 1260 -30 0 0 {name=l29 lab=stack2}
 C {lab_pin.sym} 1220 0 0 0 {name=l30 lab=STOP_N}
 C {lab_pin.sym} 1260 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 1260 0 0 0 {name=l32 lab=VSS}
-T {pulls nand up within 40 ps, so the wordline falls one gate after stop_n} 1500 60 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1500 0 0 0 {name=MP3 w=2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+T {1u: stop_n runs to 17 rows, so it is kept light; pulls nand up within about 50 ps} 1500 60 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1500 0 0 0 {name=MP3 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l33 lab=nand}
 C {lab_pin.sym} 1480 0 0 0 {name=l34 lab=STOP_N}
 C {lab_pin.sym} 1520 30 0 0 {name=l35 lab=VDDP}

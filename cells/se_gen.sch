@@ -102,7 +102,7 @@ C {lab_pin.sym} 1180 370 0 0 {name=l65 lab=SE}
 C {lab_pin.sym} 1140 400 0 0 {name=l66 lab=SE_N}
 C {lab_pin.sym} 1180 430 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=VSS}
-C {sym/pfet.sym} 1400 400 0 0 {name=MEP w=16u l=0.13u ng=8 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 1400 400 0 0 {name=MEP w=8u l=0.13u ng=4 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l69 lab=SE}
 C {lab_pin.sym} 1380 400 0 0 {name=l70 lab=SE_N}
 C {lab_pin.sym} 1420 430 0 0 {name=l71 lab=VDDP}

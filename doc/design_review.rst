@@ -229,22 +229,26 @@ Repairs from the first waveforms
    * - 27
      - The sense amplifier's offset was last measured before it was downsized.
      - moderate
-     - Measured again with 50 fixed seeds at tt, ss, sf and fs: 52.7 to 61.7 mV 3-sigma, over the 30 mV
+     - Measured again with 50 fixed seeds at tt, ss, sf and fs: 52.7 to 61.7 mV 3-sigma. With the NAND
+       latch of row 29, 39 mV at ss, 42 mV at sf, 44 mV at tt, 47 mV at fs and 52 mV at ff, over the 30 mV
        budget but far inside the split. Listed as ``sense_offset``.
      - ``make crossings`` (``benches/blocks/blocks.toml``)
    * - 28
      - Access at ss, 0 C was 3.03 ns against the 3.0 ns stretch row.
      - minor
      - The register clock buffer is a buf_8, the wordline enable chain lost the row NAND copy, and its
-       output stage was doubled.
+       output stage was doubled. A buf_4 clock buffer, tried for read energy (row 29), ended a write at ss
+       so late that the function bench strobed Q during sleep entry.
      - ``benches/read.sp`` at every corner
    * - 29
      - The drawn core in the macro's rows raised the read energy at tt, 1.2 V from 2.94 to 3.84 pJ, most of
        it in the sense amplifiers' latch nodes (1.18 pJ for the 16).
      - major
      - The sense amplifier's SR latch became a NAND latch driven by the latch nodes, and the cell was
-       redrawn device by device (12.9 fF of wiring). The row is still missed at 3.13 pJ and is listed.
-     - ``benches/energy.sp`` with the drawn core; ``signoff/pending``
+       redrawn device by device (12.9 fF of wiring), which gave 3.13 pJ. The PRE_N buffer was then sized
+       to its load, and the precharge, the row drivers' stop device, the SE driver and the Q output stage
+       made smaller: 2.98 pJ.
+     - ``benches/energy.sp`` with the drawn core
    * - 30
      - With the drawn SE generator the test loop at ss, 1.08 V ran at 5.6 ns a period and its start-up
        figure was void, because RBLOK crossed the whole one-row cell.

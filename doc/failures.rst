@@ -203,7 +203,59 @@ control block, of which 0.23 pJ is the PRE_N buffer and 0.13 pJ the register clo
 SE generator with the SE net, 0.49 pJ for the 16 sense amplifiers (1.18 pJ with the second cut), 0.39 pJ
 for the Q outputs, 0.37 pJ for bitline restore, 0.28 pJ for the decoder and 0.16 pJ for the wordline stop.
 Twelve replica cells cut the split at sf, 1.08 V from 666 to 569 mV but added their own wordline and RBL
-charge, so they were not kept. The row stays on ``signoff/pending`` at 3.13 pJ.
+charge, so they were not kept.
+
+The buffers were then sized to their loads, and the loads on the nets that switch in every read were cut,
+with the same command:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Read energy (pJ)
+     - Access at ss, 1.08 V, 0 C (ns)
+   * - PRE_N and register clock buffers buf_8 to buf_4
+     - 3.04
+     -
+   * - Stop PMOS of each row driver 2 to 1 um (STOP_N runs to 17 row drivers)
+     - 3.02
+     -
+   * - Data precharge 0.8 to 0.5 um and equaliser 0.4 to 0.3 um, register clock buffer buf_2
+     - 2.96
+     - 3.38
+   * - Register clock buffer back to buf_4, Q output stage 1.5/2.4 to 1.0/1.6 um
+     - 2.97
+     - 3.31
+   * - Register clock buffer back to buf_8, busy_n pull-down 0.3 to 0.6 um, SE driver PMOS 16 to 8 um
+     - 2.98
+     - 3.29
+
+The last line is the committed circuit. The register clock buffer went back to a buf_8 because of the
+function bench (next section), and the SE driver was halved to pay for it. With the smaller precharge the
+drawn block's restore row (``signoff/core.toml``) is 0.42 ns at ss against 0.5 ns, and the SE delay row
+is 0.29 ns at ss. The energy is lower mainly through PRE_N, whose load was the gates of 16 precharges,
+through STOP_N and through SE_N. The margin is only 15 fJ. The bitline still falls to about 0.1 V at tt,
+1.2 V, because the wordline ends some 0.25 ns after RBL crosses half supply.
+
+Sleep entry at a write's strobe
+-------------------------------
+
+With the register clock buffer a buf_2 (fourth line above), the function bench at ss, 1.08 V, 0 C found 8
+wrong bits (``signoff sim signoff/bagrbl.toml function --corner ss --at vdd=1.08 --at temp=0``). PD rises
+0.3 ns after the last write's edge, so the macro finishes the write and then sleeps. The write now ended
+about 0.1 ns later, and Q fell to 0 as the bench strobed it, 0.25 ns before the next edge, so the odd bits
+sat between the logic levels. The clock buffer is a buf_8 again and the falling busy_n, which starts every
+access, has a pull-down twice as wide. The same run then gave 0 errors, with Q below 20% of the supply
+0.10 ns before the strobe.
+
+Loop start-up margin
+--------------------
+
+The smaller SE driver slowed the test loop at ss, 1.08 V by about 2% a period, and its start-up went from
+19.05 to 19.33 ns at 0 C (19.11 ns at 85 C) against 20 ns. An RBL precharge device of 5 um in place of
+3 um made it worse, 19.44 ns, because its drain loads RBL in the discharge half of the period, and it
+narrowed the trim range from 4.22 to 5.10 ns to 4.23 to 4.86 ns, so it was not kept
+(``signoff sim signoff/bagrbl.toml osc --corner ss --at vdd=1.08 --at temp=0``).
 
 Latch decided by wiring
 -----------------------

@@ -31,9 +31,9 @@ its terminals, to shorten the rises and drops.
      - Wiring (fF)
    * - ``precharge``
      - 3
-     - 5.61 x 3.61
-     - 20
-     - 4.3
+     - 5.61 x 3.31
+     - 18.6
+     - 4.2
    * - ``sense_amp``
      - 21
      - 8.0 x 10.79
@@ -146,8 +146,8 @@ and loaded by its next stage or a capacitor that stands for it.
    * - ``bitline_restore``
      - PRE_N to BL at 90 % after a write of zero
      - 0.5
-     - 0.17
-     - 0.19 / 0.29
+     - 0.24
+     - 0.28 / 0.42
    * - ``replica_fall``
      - RWL to RBL at half supply, trim code 2
      - 0.3
@@ -163,9 +163,9 @@ Limitations
 -----------
 
 The figures in this document come from ``signoff run signoff/core.toml`` on the layouts as now drawn
-(2026-12-23). The precharge, trim load and replica column still take every net to a channel track. The
-sense enable generator has 84 fF of wiring, with RING at 9.7 fF and RBLOK at 6.2 fF, mostly coupling between
-the rises of neighbouring devices. All drawn cells are simulated in the macro's rows through
+(2026-12-23, and 2026-12-24 for the precharge with its 0.5 um devices). The precharge, trim load and
+replica column still take every net to a channel track. The sense enable generator has 84 fF of wiring,
+with RING at 9.7 fF and RBLOK at 6.2 fF, mostly coupling between the rises of neighbouring devices. All drawn cells are simulated in the macro's rows through
 ``signoff/bagrbl.toml``. The block rows run at the five corners without mismatch, and the sense
 amplifier's offset is measured on its schematic (``benches/blocks/blocks.toml``), not on the drawing. The
 bit cell, write driver, output stage, decoder, control and always-on blocks are not drawn yet.

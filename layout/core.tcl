@@ -456,9 +456,9 @@ proc six_t {cell gate0} {
 
 # leaf cells
 row_cell precharge {BL BLB PRE_N VDDP} VSS VDDP {} {
-    {MPRE0 BL PRE_N VDDP 0.8 0.13}
-    {MEQ BL PRE_N BLB 0.4 0.13}
-    {MPRE1 BLB PRE_N VDDP 0.8 0.13}
+    {MPRE0 BL PRE_N VDDP 0.5 0.13}
+    {MEQ BL PRE_N BLB 0.3 0.13}
+    {MPRE1 BLB PRE_N VDDP 0.5 0.13}
 }
 
 # sense amplifier: the StrongARM core in the lower band and the output latch
@@ -739,7 +739,7 @@ set se_gen_read_p {
     {MTP VDDP RBL TRIP_X 4 0.13 2}
     {MSP1 SE_N TRIP_X VDDP 1 0.13}
     {MSP2 VDDP ENABLE SE_N 1 0.13}
-    {MEP VDDP SE_N SE 16 0.13 8}
+    {MEP VDDP SE_N SE 8 0.13 4}
 }
 
 # loop band: RBLOK detector, PRE_RING gate, RING_N gate, RING gate, RING delay

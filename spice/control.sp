@@ -6,6 +6,7 @@
 
 * clock edge and buffer
 xedge CLK RST TMODE RWL RBLOK clki REQ VDDP VSS ctl_edge
+* buf_8: with a buf_2 a write at ss ended 0.1 ns later, and sleep entry after it met the strobe of Q
 xclkbuf clkb clki VDDP VSS sg13g2_buf_8
 * register clock spine past 22 flops, about 150 um
 cclkb clkb VSS 30f
@@ -52,7 +53,8 @@ xstopen STOP_EN RD tmode_n VDDP VSS sg13g2_and2_1
 * precharge off from BUSY until the replica wordline is low again
 xtmn tmode_n TMODE VDDP VSS sg13g2_inv_1
 xpre pre_raw RWL tmode_n BUSY VDDP VSS sg13g2_a21o_1
-xprebuf PRE_N pre_raw VDDP VSS sg13g2_buf_8
+* buf_4: PRE_N carries 16 precharges of 1.3 um of PMOS gate, two se_gen gates and 13 fF of spine
+xprebuf PRE_N pre_raw VDDP VSS sg13g2_buf_4
 
 * write enable and read select
 xwen wen_raw BUSY wer VDDP VSS sg13g2_and2_1

@@ -35,7 +35,7 @@ precharge and sense amplifier) is also drawn in Magic from `layout/core.tcl`, de
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | A rising edge starts an access. Ignored while asleep, in test mode, after test mode until RBL has recovered, while an access is busy, and until it has been low once after a wake. The shortest cycle is 4.5 ns. |
+| CLK | in | A rising edge starts an access. Ignored while asleep, in test mode, after test mode until RBL has recovered, while an access is busy, and until it has been low once after a wake. The shortest cycle is 5.0 ns. |
 | A[3:0] | in | Word address, captured at CLK. |
 | D[15:0] | in | Write data, captured at CLK. The data registers are clocked only on writes. |
 | WE | in | 1 writes D, 0 reads. Captured at CLK. |
@@ -54,22 +54,24 @@ generator and the whole replica column (its cells, trim load, RBL precharge and 
 `signoff/core.toml`'s layouts through their `layout` keys in `signoff/bagrbl.toml`. Everything else is
 schematic (leaf cells netlisted from xschem, SPICE levels above them, estimated wire loads). Rows marked
 "drawn core, sim" come from `signoff sim signoff/bagrbl.toml BENCH --corner C` runs of this tree on
-2026-12-23; rows marked "schematic, sign-off" come from the whole `.ci/run` of commit 70789f6, before the
-core was placed in the macro, and were not rerun since at those corners.
+2026-12-23 and, after the read-energy changes (smaller precharge, Q output stage, SE driver and
+row-driver stop device, PRE_N buffer sized to its load), on 2026-12-24, as the case column says. Rows marked
+"schematic, sign-off" come from the whole `.ci/run` of commit 70789f6, before the core was placed in the
+macro, and were not rerun since at those corners.
 
 | Row | Limit | Figure | Case | Status |
 |---|---|---|---|---|
-| access_time (read.access_ns, 1.08 V, 0 and 85 C) | at most 4.5 ns | 3.27 ns | ss, 0 C | met (drawn core, sim, ss); 3.03 ns worst of 10 runs (schematic, sign-off) |
-| access_time_stretch | at most 3.0 ns | 3.27 ns | ss, 0 C | missed (stretch, gates nothing) |
-| split (split.split_mv, 10 fixed-seed samples a corner) | at least 80 mV | 674 mV without mismatch | sf, 1.08 V | met (drawn core, sim, no mismatch); 429 mV worst of 50 runs with mismatch (schematic, sign-off) |
+| access_time (read.access_ns, 1.08 V, 0 and 85 C) | at most 4.5 ns | 3.29 ns | ss, 0 C | met (drawn core, sim, ss, 2026-12-24); 3.03 ns worst of 10 runs (schematic, sign-off) |
+| access_time_stretch | at most 3.0 ns | 3.29 ns | ss, 0 C | missed (stretch, gates nothing) |
+| split (split.split_mv, 10 fixed-seed samples a corner) | at least 80 mV | 620 mV worst of 10 samples | sf, 1.08 V | met (drawn core, sim, sf with mismatch, 2026-12-24); 429 mV worst of 50 runs with mismatch (schematic, sign-off) |
 | wake_up (wake.wake_ns, 1.08 V, 0 and 85 C) | at most 30 ns | 15.3 ns | ss, 85 C | met (drawn core, sim, ss); the wake reset ends 8.7 ns after PD falls, and the bench clocks every 3 ns |
 | standby (standby.array_na, ff, 1.32 V, 85 C) | at most 1000 nA | 425 nA | ff | met (drawn core, sim); the whole macro draws 907 nA asleep (macro_na) |
 | standby_stretch | at most 500 nA | 425 nA | ff | met (stretch) |
-| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 3.13 pJ | tt | missed (drawn core, sim); 2.94 pJ on the schematic; listed in `signoff/pending` |
-| function_typical, function_corners (function.errors) | 0 | 0 | tt, five runs; ss, 1.08 V, 85 C | met (drawn core, sim: the tt runs at a 4.5 ns period and 10 ns wake wait before the SE generator was redrawn, the ss run as committed); 0 in all 21 runs (schematic, sign-off) |
-| loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 19.1 ns | ss, 1.08 V, 0 C | met (drawn core, sim, ss and sf at 1.08 V); 12.99 ns at ss, 1.32 V and 14.6 ns at sf, 1.08 V |
-| modes (modes.errors, tt), the project's own | 0 | 0 | tt | met (drawn core, sim); 8 before the short-cycle case was retimed to the drawn core's BUSY |
-| pd_race (pd_race.errors, tt, PD -0.5 to +1.0 ns about a write edge), the project's own | 0 | 0 in 16 runs | tt | met (drawn core, sim) |
+| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.98 pJ | tt | met (drawn core, sim, 2026-12-24), 15 fJ inside the limit; 3.13 pJ before the read-energy changes |
+| function_typical, function_corners (function.errors) | 0 | 0 | tt, five runs; ss, 1.08 V, 85 C | met (drawn core, sim: the tt runs at a 4.5 ns period and 10 ns wake wait before the SE generator was redrawn, the ss run at 85 C on 2026-12-23, and ss, 1.08 V, 0 C after the read-energy changes on 2026-12-24); 0 in all 21 runs (schematic, sign-off) |
+| loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 19.33 ns | ss, 1.08 V, 0 C | met (drawn core, sim, ss at 1.08 V, 2026-12-24; 19.11 ns at 85 C); 12.99 ns at ss, 1.32 V and 14.6 ns at sf, 1.08 V before the SE driver was halved |
+| modes (modes.errors, tt), the project's own | 0 | 0 | tt | met (drawn core, sim, 2026-12-24); 8 before the short-cycle case was retimed to the drawn core's BUSY |
+| pd_race (pd_race.errors, tt, PD -0.5 to +1.0 ns about a write edge), the project's own | 0 | 0 in 16 runs | tt | met (drawn core, sim, 2026-12-24) |
 | counter_clock, signature_fit, model_agreement, logic_*, flow_* | | none | | pending: not built |
 
 Other figures (drawn core unless marked):
@@ -77,27 +79,28 @@ Other figures (drawn core unless marked):
 | Figure | Value | Run |
 |---|---|---|
 | Peak VDD current at wake (wake.peak_ma) | 1.9 and 1.7 mA at ss, 0 and 85 C; 1.5 to 2.6 mA over 10 schematic runs (was 5.7 mA) | wake, ss (sim); sign-off of 70789f6 |
-| Lowest data bitline of a read (split.bitline_low_v) | 0.21 V | split, sf, 1.08 V, no mismatch (sim) |
-| Loop period at codes 0 to 3 | 4.12, 4.36, 4.64, 4.90 ns | osc, ss, 1.08 V, 85 C (sim) |
+| Lowest data bitline of a read (split.bitline_low_v) | 0.06 to 0.14 V | split, sf, 1.08 V, 10 samples with mismatch (sim, 2026-12-24) |
+| Loop period at codes 0 to 3 | 4.17, 4.41, 4.69, 4.96 ns | osc, ss, 1.08 V, 85 C (sim, 2026-12-24) |
 | Loop period at codes 0 to 3 | 3.18, 3.36, 3.57, 3.76 ns | osc, sf, 1.08 V, 85 C (sim) |
 | Loop period at codes 0 to 3 | 3.62, 4.02, 4.46, 4.81 ns | osc, tt, 1.08 V, before the loop devices were resized (sim) |
 | Sense-amplifier decision, 50 mV split | 0.35 ns at tt, 0.57 ns at ss | `signoff/core.toml`, drawn block |
-| Sense-amplifier offset, 3 sigma, 50 seeds | 44 mV at tt | `benches/blocks/blocks.toml`, schematic of the redrawn cell |
-| CLK to DONE low (end of a read) | 4.69 ns | read, ss, 1.08 V, 0 C, probed |
-| Read energy by block | control 0.88, SE generator and SE 0.53, sense amplifiers 0.49, Q outputs 0.39, bitline restore 0.37, decoder 0.28, wordline stop 0.16 pJ | energy, tt, 1.2 V, ammeters in a scratch copy of the deck |
+| Sense-amplifier offset, 3 sigma, 50 seeds | 39 mV at ss, 42 at sf, 44 at tt, 47 at fs, 52 at ff | `make crossings` and `benches/blocks/blocks.toml` at tt, schematic of the redrawn cell |
+| CLK to DONE low (end of a read) | 4.72 ns, of which 2.16 ns from RWL low while RBL recovers | read, ss, 1.08 V, 0 C, probed (2026-12-24) |
+| Read energy by block | control 0.83 (PRE_N buffer 0.19, clock buffer 0.13, wordline enable 0.10), sense amplifiers 0.49, SE generator and SE 0.44, bitline restore 0.37, Q outputs 0.35, decoder 0.27, wordline stop 0.13, replica column 0.11 pJ | energy, tt, 1.2 V, ammeters in a scratch copy of the deck (2026-12-24) |
 
-The shortest cycle is 5.0 ns: with the drawn core a read at ss, 1.08 V, 0 C ends (DONE low) 4.69 ns after
+The shortest cycle is 5.0 ns: with the drawn core a read at ss, 1.08 V, 0 C ends (DONE low) 4.72 ns after
 its clock edge. An edge that comes while an access is busy is ignored. The function bench runs at 5.0 ns
 and waits 12 ns after each wake.
 
-A read's wordlines end two gates after RBL trips, so the bitlines no longer fall to 0 V, but the bitline
-falls at about 2.4 V/ns at tt and se fires about 0.34 ns after the wordline, so the lowest bitline stays
-below half supply.
+A read's wordlines end two gates after RBL trips, which at tt, 1.2 V is still about 0.25 ns after RBL
+crosses half supply. The bitline falls at about 2.4 V/ns there and se fires about 0.34 ns after the
+wordline, so the lowest bitline of a read stays far below the half supply aimed at (0.06 to 0.14 V at sf,
+1.08 V).
 
 The drawn core passes DRC, LVS and extraction in `signoff/core.toml`, with one row on each drawn block and a
 planted layout fault (`tests/faults/sense_input_width.patch`, caught by LVS). The crossings of the block
-benches (ss with bcs passives, ff at 1.08 V with wcs passives) in `doc/crossings.rst` were run on the cells
-of commit 128df62 and not again since the sense amplifier and SE generator were redrawn.
+benches (ss with bcs passives, ff at 1.08 V with wcs passives) in `doc/crossings.rst` were run on the
+schematics of this tree on 2026-12-24.
 
 The read, split, trim, wake, energy and standby benches read words that the array holds from power-up
 through initial conditions (`build/stim/NAME_init.sp`); the function, modes and pd_race benches write their
