@@ -107,8 +107,8 @@ Cases of the second reading
      - serious
      - The clock edge detector raises REQ within a gate delay of the CLK pin and holds it until the
        access latch is set, and the sleep and test-mode latches set only while both are low.
-     - ``benches/function.sp``: PD at 0.3 ns after the last write; a sweep of PD across the edge is
-       pending (``pd_race``)
+     - ``benches/function.sp``: PD at 0.3 ns after the last write; ``benches/pd_race.sp`` sweeps PD
+       across the edge (case 22)
    * - 14
      - The fit would take its training standby current from the cut-down netlist and meet a whole
        macro's current on a real die.

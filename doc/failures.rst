@@ -168,6 +168,16 @@ the old schedule's first 40 ns through but stopped at 24.59 ns on the new schedu
 dropped the walking one and runs at 4.5 ns, and one run at tt, 1.2 V still took about 18 CPU minutes,
 because the 50 ps limit sets about 20 points a simulated nanosecond at about 30 ms a Newton iteration.
 
+On commit 98f936f the sign-off's function run at tt wrote 9083 points for its 369 ns, about 25 a
+nanosecond, so most steps are shorter than the limit anyway. Copies of that run deck cut to 140 ns were
+run eight at a time on 2026-12-24. After about ten minutes the 50 ps copy had reached 93.0 ns and the 100 ps
+copy 96.8 ns, and 100 ps with cshunt (1e-17 or 1e-16 F) or rshunt (1e12 ohm) between 97.5 and 101.8 ns,
+so a 100 ps limit saves about 4%. Two 200 ps copies with cshunt stopped at 78.9 and 62.7 ns, short of the
+schedule's end. The osc bench is held by its 20 ps limit (4954 points in 98 ns). With 50 ps its run took
+about 10 minutes instead of about 16, but the loop periods came out 1.0 to 1.3% longer and the start-up
+1.1 to 1.4% later (ss, 1.08 V: 19.54 ns against 19.33 ns), and 35 ps still moved them by 0.7%. Both
+benches keep their limits, because the larger steps either save little or move the figures they measure.
+
 Trim codes one step apart in split
 ----------------------------------
 

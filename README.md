@@ -52,37 +52,35 @@ precharge and sense amplifier) is also drawn in Magic from `layout/core.tcl`, de
 The macro's rows are simulated with the drawn core extracted: the precharge, sense amplifier, SE
 generator and the whole replica column (its cells, trim load, RBL precharge and wire) come from
 `signoff/core.toml`'s layouts through their `layout` keys in `signoff/bagrbl.toml`. Everything else is
-schematic (leaf cells netlisted from xschem, SPICE levels above them, estimated wire loads). Rows marked
-"drawn core, sim" come from `signoff sim signoff/bagrbl.toml BENCH --corner C` runs of this tree on
-2026-12-23 and, after the read-energy changes (smaller precharge, Q output stage, SE driver and
-row-driver stop device, PRE_N buffer sized to its load), on 2026-12-24, as the case column says. Rows marked
-"schematic, sign-off" come from the whole `.ci/run` of commit 70789f6, before the core was placed in the
-macro, and were not rerun since at those corners.
+schematic (leaf cells netlisted from xschem, SPICE levels above them, estimated wire loads), which is why
+`signoff` reports the macro's rows as met on the schematic. Every figure in the table below comes from the
+clean-clone `.ci/run` of commit 98f936f on 2026-12-24, which ended SIGNOFF OPEN with every transistor row
+met and only the rows of the parts not yet built open.
 
 | Row | Limit | Figure | Case | Status |
 |---|---|---|---|---|
-| access_time (read.access_ns, 1.08 V, 0 and 85 C) | at most 4.5 ns | 3.29 ns | ss, 0 C | met (drawn core, sim, ss, 2026-12-24); 3.03 ns worst of 10 runs (schematic, sign-off) |
+| access_time (read.access_ns, 1.08 V, 0 and 85 C) | at most 4.5 ns | 3.29 ns worst of 10 runs | ss, 0 C | met |
 | access_time_stretch | at most 3.0 ns | 3.29 ns | ss, 0 C | missed (stretch, gates nothing) |
-| split (split.split_mv, 10 fixed-seed samples a corner) | at least 80 mV | 620 mV worst of 10 samples | sf, 1.08 V | met (drawn core, sim, sf with mismatch, 2026-12-24); 429 mV worst of 50 runs with mismatch (schematic, sign-off) |
-| wake_up (wake.wake_ns, 1.08 V, 0 and 85 C) | at most 30 ns | 15.3 ns | ss, 85 C | met (drawn core, sim, ss); the wake reset ends 8.7 ns after PD falls, and the bench clocks every 3 ns |
-| standby (standby.array_na, ff, 1.32 V, 85 C) | at most 1000 nA | 425 nA | ff | met (drawn core, sim); the whole macro draws 907 nA asleep (macro_na) |
-| standby_stretch | at most 500 nA | 425 nA | ff | met (stretch) |
-| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.98 pJ | tt | met (drawn core, sim, 2026-12-24), 15 fJ inside the limit; 3.13 pJ before the read-energy changes |
-| function_typical, function_corners (function.errors) | 0 | 0 | tt, five runs; ss, 1.08 V, 85 C | met (drawn core, sim: the tt runs at a 4.5 ns period and 10 ns wake wait before the SE generator was redrawn, the ss run at 85 C on 2026-12-23, and ss, 1.08 V, 0 C after the read-energy changes on 2026-12-24); 0 in all 21 runs (schematic, sign-off) |
-| loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 19.33 ns | ss, 1.08 V, 0 C | met (drawn core, sim, ss at 1.08 V, 2026-12-24; 19.11 ns at 85 C); 12.99 ns at ss, 1.32 V and 14.6 ns at sf, 1.08 V before the SE driver was halved |
-| modes (modes.errors, tt), the project's own | 0 | 0 | tt | met (drawn core, sim, 2026-12-24); 8 before the short-cycle case was retimed to the drawn core's BUSY |
-| pd_race (pd_race.errors, tt, PD -0.5 to +1.0 ns about a write edge), the project's own | 0 | 0 in 16 runs | tt | met (drawn core, sim, 2026-12-24) |
+| split (split.split_mv, 10 fixed-seed samples a corner) | at least 80 mV | 620 mV worst of 50 runs with mismatch | sf, sample 5 | met |
+| wake_up (wake.wake_ns, 1.08 V, 0 and 85 C) | at most 30 ns | 12.4 ns worst of 10 runs | ss, 85 C | met |
+| standby (standby.array_na, ff, 1.32 V, 85 C) | at most 1000 nA | 421 nA | ff | met; the whole macro draws 857 nA asleep (macro_na) |
+| standby_stretch | at most 500 nA | 421 nA | ff | met (stretch) |
+| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.985 pJ | tt | met, 15 fJ inside the limit; 3.13 pJ before the read-energy changes |
+| function_typical, function_corners (function.errors) | 0 | 0 in all 21 runs | every corner, 1.08 and 1.32 V, 0 and 85 C | met |
+| loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 19.33 ns worst of 12 runs | ss, 1.08 V, 0 C | met |
+| modes (modes.errors, tt), the project's own | 0 | 0 | tt | met |
+| pd_race (pd_race.errors, tt, PD -0.5 to +1.0 ns about a write edge), the project's own | 0 | 0 in 16 runs | tt | met |
 | counter_clock, signature_fit, model_agreement, logic_*, flow_* | | none | | pending: not built |
 
 Other figures (drawn core unless marked):
 
 | Figure | Value | Run |
 |---|---|---|
-| Peak VDD current at wake (wake.peak_ma) | 1.9 and 1.7 mA at ss, 0 and 85 C; 1.5 to 2.6 mA over 10 schematic runs (was 5.7 mA) | wake, ss (sim); sign-off of 70789f6 |
-| Lowest data bitline of a read (split.bitline_low_v) | 0.06 to 0.14 V | split, sf, 1.08 V, 10 samples with mismatch (sim, 2026-12-24) |
-| Loop period at codes 0 to 3 | 4.17, 4.41, 4.69, 4.96 ns | osc, ss, 1.08 V, 85 C (sim, 2026-12-24) |
-| Loop period at codes 0 to 3 | 3.18, 3.36, 3.57, 3.76 ns | osc, sf, 1.08 V, 85 C (sim) |
-| Loop period at codes 0 to 3 | 3.62, 4.02, 4.46, 4.81 ns | osc, tt, 1.08 V, before the loop devices were resized (sim) |
+| Peak VDD current at wake (wake.peak_ma) | 1.5 to 2.6 mA over 10 runs (was 5.7 mA before the header was staged) | wake, 1.08 V, every corner at 0 and 85 C, clean-clone run of 98f936f |
+| Lowest data bitline of a read (split.bitline_low_v) | -0.03 to 0.18 V over 50 runs | split, every corner with mismatch, clean-clone run of 98f936f |
+| Loop period at codes 0 to 3 | 4.22, 4.49, 4.81, 5.10 ns | osc, ss, 1.08 V, 0 C, clean-clone run of 98f936f |
+| Loop period at codes 0 to 3 | 3.21, 3.40, 3.61, 3.79 ns | osc, sf, 1.08 V, 85 C, clean-clone run of 98f936f |
+| Loop period at codes 0 to 3; divided frequency at code 0 | 1.67, 1.75, 1.85, 1.94 ns; 149.6 MHz | osc, ff, 1.32 V, 0 C, clean-clone run of 98f936f |
 | Sense-amplifier decision, 50 mV split | 0.35 ns at tt, 0.57 ns at ss | `signoff/core.toml`, drawn block |
 | Sense-amplifier offset, 3 sigma, 50 seeds | 39 mV at ss, 42 at sf, 44 at tt, 47 at fs, 52 at ff | `make crossings` and `benches/blocks/blocks.toml` at tt, schematic of the redrawn cell |
 | CLK to DONE low (end of a read) | 4.72 ns, of which 2.16 ns from RWL low while RBL recovers | read, ss, 1.08 V, 0 C, probed (2026-12-24) |
@@ -94,8 +92,8 @@ and waits 12 ns after each wake.
 
 A read's wordlines end two gates after RBL trips, which at tt, 1.2 V is still about 0.25 ns after RBL
 crosses half supply. The bitline falls at about 2.4 V/ns there and se fires about 0.34 ns after the
-wordline, so the lowest bitline of a read stays far below the half supply aimed at (0.06 to 0.14 V at sf,
-1.08 V).
+wordline, so the lowest bitline of a read stays far below the half supply aimed at (-0.03 to 0.18 V over
+the 50 split runs).
 
 The drawn core passes DRC, LVS and extraction in `signoff/core.toml`, with one row on each drawn block and a
 planted layout fault (`tests/faults/sense_input_width.patch`, caught by LVS). The crossings of the block
@@ -133,27 +131,31 @@ specification remain on `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
 Each macro testbench run is single-threaded. Minutes of one run (wall time of its run folder, eight runs in
 parallel on an eight-core machine, so each is slower than alone), from the clean-clone `.ci/run` of commit
-014b1ec with the drawn core in the macro, except where the note says otherwise:
+98f936f on 2026-12-24, on an eight-core AMD EPYC (Zen 1, 2.0 GHz) virtual machine:
 
-| Bench | Runs in sign-off | Minutes a run | Note |
-|---|---|---|---|
-| read | 10 | 1.2 to 1.4 | two reads of preset words after a wake |
-| split | 50 | 1.2 to 1.5 | two reads of preset complementary words |
-| wake | 10 | 1.7 to 2.0 | |
-| standby | 1 | 1.9 | 20 us asleep from power-up |
-| energy | 1 | 2.2 | four reads of preset words |
-| function | 21 | 16.5 to 20.6 | 64 accesses and a power-down at a 5 ns period |
-| osc | 12 | 7.3 to 8.9 | the ring runs through the whole run at a 20 ps step limit |
-| modes | 1 | 3.7 | four mode-change cases |
-| pd_race | 16 | 1.2 to 1.4 | one PD offset a run |
-| signoff/core.toml | whole | 11 s wall | DRC, LVS, extraction, four block rows, one fault |
-| trim | not in sign-off | about 2 (sim) | split at each code |
+| Bench | Runs in sign-off | Minutes a run | CPU minutes in all | Note |
+|---|---|---|---|---|
+| read | 10 | 2.1 to 2.9 | 24 | two reads of preset words after a wake |
+| split | 50 | 1.8 to 2.7 | 106 | two reads of preset complementary words |
+| wake | 10 | 2.6 to 3.2 | 29 | |
+| standby | 1 | 3.0 | 3 | 20 us asleep from power-up |
+| energy | 1 | 2.7 | 3 | four reads of preset words |
+| function | 21 | 24.2 to 30.7 | 577 | 64 accesses and a power-down at a 5 ns period |
+| osc | 12 | 11.5 to 17.8 | 182 | the ring runs through the whole run at a 20 ps step limit |
+| modes | 1 | 7.7 | 8 | four mode-change cases |
+| pd_race | 16 | 2.2 to 3.1 | 39 | one PD offset a run |
+| signoff/core.toml | whole | 20 s wall | | DRC, LVS, extraction, four block rows, one fault |
+| trim | not in sign-off | about 2 (sim) | | split at each code |
 
-In all, CI needs about 650 CPU minutes, and the function bench, run at 21 corners, is about 60% of it. Its
-50 ps step limit could not be raised (see `doc/failures.rst`), so one function run takes about 18 CPU
-minutes rather than 10. With the drawn core the osc bench takes about 8.5 minutes a run, three times the
-schematic's. The clean-clone run took 77 minutes wall and 607 CPU minutes, over the 75-minute aim; it ended
-SIGNOFF OPEN.
+In all, CI needed about 970 CPU minutes, and the function bench, run at 21 corners, is 60% of it. The
+whole run took 122 minutes wall (7344 s), of which `signoff run signoff/bagrbl.toml` took 7294 s, and
+ended SIGNOFF OPEN. This is over the 75-minute aim, and over the 120 minutes that a CI run may take, on
+this machine. The benches themselves cost what they did before: on this machine two read runs at tt took
+252 CPU s on commit 014b1ec and 250 CPU s on 98f936f. The same benches took 1.2 to 1.4 minutes a read run
+and 16.5 to 20.6 minutes a function run in the clean-clone run of 014b1ec (77 minutes wall) on the
+machine used then, and CI's own run of bf59791 took 72.8 minutes, so the machine sets most of the
+difference. The step limits were tried once more on this machine (`doc/failures.rst`), without a gain
+that could be kept.
 
 ## Repository
 
