@@ -172,11 +172,13 @@ On commit 98f936f the sign-off's function run at tt wrote 9083 points for its 36
 nanosecond, so most steps are shorter than the limit anyway. Copies of that run deck cut to 140 ns were
 run eight at a time on 2026-12-24. After about ten minutes the 50 ps copy had reached 93.0 ns and the 100 ps
 copy 96.8 ns, and 100 ps with cshunt (1e-17 or 1e-16 F) or rshunt (1e12 ohm) between 97.5 and 101.8 ns,
-so a 100 ps limit saves about 4%. Two 200 ps copies with cshunt stopped at 78.9 and 62.7 ns, short of the
-schedule's end. The osc bench is held by its 20 ps limit (4954 points in 98 ns). With 50 ps its run took
-about 10 minutes instead of about 16, but the loop periods came out 1.0 to 1.3% longer and the start-up
-1.1 to 1.4% later (ss, 1.08 V: 19.54 ns against 19.33 ns), and 35 ps still moved them by 0.7%. Both
-benches keep their limits, because the larger steps either save little or move the figures they measure.
+so a 100 ps limit saves about 4%. Two 200 ps copies, one with cshunt and one with cshunt and rshunt,
+stopped at 78.9 and 62.7 ns, short of the schedule's end (their stop message was not kept). The osc bench
+is held by its 20 ps limit (4954 points in 98 ns). Copies of its sign-off run decks at 50 ps took 9 to 12
+minutes at tt, ss, sf and fs, while a 20 ps copy at ss had reached only 75 ns after 12 minutes. At 50 ps
+the loop periods came out 0.8 to 1.3% longer and the start-up 1.1 to 1.4% later (ss, 1.08 V: 19.54 ns
+against 19.33 ns), and 35 ps at tt still moved them by 0.7%. Both benches keep their limits, because the
+larger steps either save little or move the figures they measure.
 
 Trim codes one step apart in split
 ----------------------------------

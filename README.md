@@ -65,7 +65,7 @@ met and only the rows of the parts not yet built open.
 | wake_up (wake.wake_ns, 1.08 V, 0 and 85 C) | at most 30 ns | 12.4 ns worst of 10 runs | ss, 85 C | met |
 | standby (standby.array_na, ff, 1.32 V, 85 C) | at most 1000 nA | 421 nA | ff | met; the whole macro draws 857 nA asleep (macro_na) |
 | standby_stretch | at most 500 nA | 421 nA | ff | met (stretch) |
-| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.985 pJ | tt | met, 15 fJ inside the limit; 3.13 pJ before the read-energy changes |
+| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.985 pJ | tt | met, 15 fJ inside the limit; 3.13 pJ before the read-energy changes (drawn core, `signoff sim` at tt on 014b1ec) |
 | function_typical, function_corners (function.errors) | 0 | 0 in all 21 runs | every corner, 1.08 and 1.32 V, 0 and 85 C | met |
 | loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 19.33 ns worst of 12 runs | ss, 1.08 V, 0 C | met |
 | modes (modes.errors, tt), the project's own | 0 | 0 | tt | met |
@@ -133,7 +133,7 @@ Each macro testbench run is single-threaded. Minutes of one run (wall time of it
 parallel on an eight-core machine, so each is slower than alone), from the clean-clone `.ci/run` of commit
 98f936f on 2026-12-24, on an eight-core AMD EPYC (Zen 1, 2.0 GHz) virtual machine:
 
-| Bench | Runs in sign-off | Minutes a run | CPU minutes in all | Note |
+| Bench | Runs in sign-off | Minutes a run | Minutes in all | Note |
 |---|---|---|---|---|
 | read | 10 | 2.1 to 2.9 | 24 | two reads of preset words after a wake |
 | split | 50 | 1.8 to 2.7 | 106 | two reads of preset complementary words |
@@ -147,15 +147,17 @@ parallel on an eight-core machine, so each is slower than alone), from the clean
 | signoff/core.toml | whole | 20 s wall | | DRC, LVS, extraction, four block rows, one fault |
 | trim | not in sign-off | about 2 (sim) | | split at each code |
 
-In all, CI needed about 970 CPU minutes, and the function bench, run at 21 corners, is 60% of it. The
-whole run took 122 minutes wall (7344 s), of which `signoff run signoff/bagrbl.toml` took 7294 s, and
-ended SIGNOFF OPEN. This is over the 75-minute aim, and over the 120 minutes that a CI run may take, on
-this machine. The benches themselves cost what they did before: on this machine two read runs at tt took
-252 CPU s on commit 014b1ec and 250 CPU s on 98f936f. The same benches took 1.2 to 1.4 minutes a read run
-and 16.5 to 20.6 minutes a function run in the clean-clone run of 014b1ec (77 minutes wall) on the
-machine used then, and CI's own run of bf59791 took 72.8 minutes, so the machine sets most of the
-difference. The step limits were tried once more on this machine (`doc/failures.rst`), without a gain
-that could be kept.
+The minutes in all are the summed wall times of the single-threaded run folders, each with a core of
+its own, so they stand close to CPU minutes. In all, CI needed about 970 such minutes, and the function
+bench, run at 21 corners, is 60% of it. The whole run took 122 minutes wall (7344 s), of which
+`signoff run signoff/bagrbl.toml` took 7294 s, and ended SIGNOFF OPEN. Two read runs outside CI (about
+4 CPU minutes) shared the machine for 4 minutes while the function runs were going. This is over the
+75-minute aim, and over the 120 minutes that a CI run may take, on this machine. The benches themselves
+cost what they did before: those two read runs at tt, side by side, took 252 CPU s (user time) on commit
+014b1ec and 250 CPU s on 98f936f. The same benches took 1.2 to 1.4 minutes a read run and 16.5 to 20.6
+minutes a function run in the clean-clone run of 014b1ec (77 minutes wall) on the machine used then, and
+CI's own run of bf59791 took 72.8 minutes, so the machine sets most of the difference. The step limits
+were tried once more on this machine (`doc/failures.rst`), without a gain that could be kept.
 
 ## Repository
 
