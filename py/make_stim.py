@@ -37,12 +37,10 @@ def main(folder):
     out.mkdir(parents=True, exist_ok=True)
     schedules = programs.all_schedules()
     for name, schedule in schedules.items():
-        (out / f"{name}_pins.sp").write_text(HEADER + schedule.pwl_sources())
+        (out / f"{name}_pins.sp").write_text(
+            HEADER + schedule.pwl_sources() + f".param tstop={schedule.end_ns + 1:.0f}n\n")
         (out / f"{name}_init.sp").write_text(array_init(schedule.preset))
         print(f"{name}: {schedule.end_ns:.1f} ns, {len(schedule.reads)} reads, {len(schedule.writes)} writes")
-    function = schedules["function"]
-    (out / "function_pins.sp").write_text(
-        HEADER + function.pwl_sources() + f".param tstop={function.end_ns + 1:.0f}n\n")
 
 
 if __name__ == "__main__":

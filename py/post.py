@@ -87,8 +87,8 @@ def standby(waves, vdd):
     return {"retention_errors": errors, "array_na": array * 1e9, "macro_na": macro * 1e9}
 
 
-def osc(waves, vdd):
-    schedule = ends_with(waves, programs.osc())
+def osc(waves, vdd, program=programs.osc):
+    schedule = ends_with(waves, program())
     tm = schedule.tm_ns * 1e-9
     entry = waves.crossing("tm", vdd / 2, tm - 1e-9, tm + 2e-9)
     if entry is None:
@@ -104,8 +104,13 @@ def osc(waves, vdd):
         _, period = measures.periods(waves, "rwl", vdd / 2, settle * 1e-9, (end - 0.5) * 1e-9)
         loop.append(period)
         figures[f"period_ns_code{code}"] = period * 1e9
-    figures["code_order_errors"] = sum(1 for a, b in zip(loop, loop[1:]) if b <= a)
+    if len(loop) > 1:
+        figures["code_order_errors"] = sum(1 for a, b in zip(loop, loop[1:]) if b <= a)
     return figures
+
+
+def osc_codes(waves, vdd):
+    return osc(waves, vdd, programs.osc_codes)
 
 
 def modes(waves, vdd):
@@ -125,6 +130,7 @@ BENCHES = {
     "wake": wake,
     "standby": standby,
     "osc": osc,
+    "osc_codes": osc_codes,
     "modes": modes,
     "pd_race": pd_race,
 }

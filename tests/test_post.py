@@ -14,8 +14,8 @@ def square(time, period, start):
     return np.where((time >= start) & (phase < period / 2), VDD, 0.0)
 
 
-def osc_waves(periods_ns, start_delay_ns=3.0):
-    schedule = programs.osc()
+def osc_waves(periods_ns, start_delay_ns=3.0, program=programs.osc_codes):
+    schedule = program()
     time = np.arange(0.0, schedule.end_ns * 1e-9 + STEP / 2, STEP)
     tm = np.where(time >= schedule.tm_ns * 1e-9, VDD, 0.0)
     rwl = np.zeros_like(time)
@@ -31,8 +31,21 @@ def osc_waves(periods_ns, start_delay_ns=3.0):
     return Waves(names, np.column_stack([time, np.zeros_like(time), tm, div, rwl]))
 
 
+def test_osc_sign_off_bench_keeps_code_0_alone():
+    figures = post.osc(osc_waves([2.0], program=programs.osc), VDD)
+    assert figures["period_ns_code0"] == pytest.approx(2.0, rel=0.01)
+    assert figures["div_mhz_code0"] == pytest.approx(125.0, rel=0.02)
+    assert figures["start_ns"] == pytest.approx(3.0 + 8.0, abs=0.1)
+    assert "period_ns_code1" not in figures and "code_order_errors" not in figures
+
+
+def test_osc_sign_off_bench_voids_the_four_code_run():
+    with pytest.raises(VoidFigure):
+        post.osc(osc_waves([2.0, 2.1, 2.2, 2.3]), VDD)
+
+
 def test_osc_known_answer():
-    figures = post.osc(osc_waves([2.0, 2.1, 2.2, 2.3]), VDD)
+    figures = post.osc_codes(osc_waves([2.0, 2.1, 2.2, 2.3]), VDD)
     assert figures["period_ns_code0"] == pytest.approx(2.0, rel=0.01)
     assert figures["period_ns_code3"] == pytest.approx(2.3, rel=0.01)
     assert figures["div_mhz_code0"] == pytest.approx(125.0, rel=0.02)
@@ -41,9 +54,9 @@ def test_osc_known_answer():
 
 
 def test_osc_counts_a_code_out_of_order():
-    figures = post.osc(osc_waves([2.0, 2.2, 2.1, 2.3]), VDD)
+    figures = post.osc_codes(osc_waves([2.0, 2.2, 2.1, 2.3]), VDD)
     assert figures["code_order_errors"] == 1
-    figures = post.osc(osc_waves([2.3, 2.2, 2.1, 2.0]), VDD)
+    figures = post.osc_codes(osc_waves([2.3, 2.2, 2.1, 2.0]), VDD)
     assert figures["code_order_errors"] == 3
 
 
@@ -51,4 +64,4 @@ def test_osc_voids_a_run_of_the_wrong_length():
     waves = osc_waves([2.0, 2.1, 2.2, 2.3])
     cut = waves.until(waves.end - 5e-9)
     with pytest.raises(VoidFigure):
-        post.osc(cut, VDD)
+        post.osc_codes(cut, VDD)

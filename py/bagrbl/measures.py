@@ -120,7 +120,7 @@ def bitline_split(waves, schedule, vdd, columns=16):
 
 
 def lowest_bitline(waves, schedule, columns=16):
-    """Lowest level any data bitline reaches from a read's clock edge to the next edge."""
+    """Lowest level any data bitline reaches from a read's clock edge to the next edge or the end of the run."""
     lowest = None
     for access in schedule.reads:
         start = access.clk_ns * 1e-9

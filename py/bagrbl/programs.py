@@ -42,6 +42,9 @@ def read():
     return program.finish()
 
 
+SPLIT_TAIL_NS = 1.5
+
+
 def split():
     """Complementary words read back to back, so every column reads a 0 and a 1."""
     program = Program(ACCESS_PERIOD_NS)
@@ -50,7 +53,8 @@ def split():
     program.wake(WAKE_SETTLE_NS)
     program.read(6)
     program.read(9)
-    return program.finish()
+    # the run ends 4 ns after the second edge: SE has fired and the bitlines are past their lowest by then
+    return program.finish(tail_ns=SPLIT_TAIL_NS)
 
 
 def trim_split():
@@ -126,8 +130,9 @@ OSC_FIRST_WINDOW_NS = 22.0
 OSC_WINDOW_NS = 20.0
 
 
-def osc():
-    """Test mode entered at code 0, then the trim code stepped up every window."""
+def osc(codes=(0,)):
+    """Test mode entered at code 0, then the trim code stepped up every window. The sign-off bench keeps
+    code 0 alone: its window holds the start-up and the fastest loop, which are all its rows read."""
     program = Program(ACCESS_PERIOD_NS, trim=0)
     program.wake(WAKE_SETTLE_NS)
     schedule = program.schedule
@@ -136,13 +141,18 @@ def osc():
     schedule.tm_ns = start
     schedule.windows = []
     begin = start
-    for code in range(4):
-        length = OSC_FIRST_WINDOW_NS if code == 0 else OSC_WINDOW_NS
+    for code in codes:
+        length = OSC_FIRST_WINDOW_NS if code == codes[0] else OSC_WINDOW_NS
         schedule.set(begin, TRIM0=code & 1, TRIM1=code >> 1)
         schedule.windows.append((code, begin, begin + length))
         begin += length
     schedule.end_ns = begin
     return schedule
+
+
+def osc_codes():
+    """The loop at each of the four trim codes in turn, run while designing."""
+    return osc(codes=(0, 1, 2, 3))
 
 
 MODES_WORDS = {3: 0x1234, 5: 0xFFFF, 10: 0x3C5A, 12: 0x0000}
@@ -302,6 +312,7 @@ def all_schedules():
         "wake": wake(),
         "standby": standby(),
         "osc": osc(),
+        "osc_codes": osc_codes(),
         "modes": modes(),
         "pd_race": pd_race(),
     }

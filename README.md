@@ -78,9 +78,9 @@ Other figures (drawn core unless marked):
 |---|---|---|
 | Peak VDD current at wake (wake.peak_ma) | 1.5 to 2.6 mA over 10 runs (was 5.7 mA before the header was staged) | wake, 1.08 V, every corner at 0 and 85 C, clean-clone run of 98f936f |
 | Lowest data bitline of a read (split.bitline_low_v) | -0.03 to 0.18 V over 50 runs | split, every corner with mismatch, clean-clone run of 98f936f |
-| Loop period at codes 0 to 3 | 4.22, 4.49, 4.81, 5.10 ns | osc, ss, 1.08 V, 0 C, clean-clone run of 98f936f |
-| Loop period at codes 0 to 3 | 3.21, 3.40, 3.61, 3.79 ns | osc, sf, 1.08 V, 85 C, clean-clone run of 98f936f |
-| Loop period at codes 0 to 3; divided frequency at code 0 | 1.67, 1.75, 1.85, 1.94 ns; 149.6 MHz | osc, ff, 1.32 V, 0 C, clean-clone run of 98f936f |
+| Loop period at codes 0 to 3 | 4.22, 4.49, 4.81, 5.10 ns | osc (then at all four codes; that run is now the osc_codes bench, outside CI), ss, 1.08 V, 0 C, clean-clone run of 98f936f |
+| Loop period at codes 0 to 3 | 3.21, 3.40, 3.61, 3.79 ns | osc (then at all four codes; that run is now the osc_codes bench, outside CI), sf, 1.08 V, 85 C, clean-clone run of 98f936f |
+| Loop period at codes 0 to 3; divided frequency at code 0 | 1.67, 1.75, 1.85, 1.94 ns; 149.6 MHz | osc (then at all four codes; that run is now the osc_codes bench, outside CI), ff, 1.32 V, 0 C, clean-clone run of 98f936f |
 | Sense-amplifier decision, 50 mV split | 0.35 ns at tt, 0.57 ns at ss | `signoff/core.toml`, drawn block |
 | Sense-amplifier offset, 3 sigma, 50 seeds | 39 mV at ss, 42 at sf, 44 at tt, 47 at fs, 52 at ff | `make crossings` and `benches/blocks/blocks.toml` at tt, schematic of the redrawn cell |
 | CLK to DONE low (end of a read) | 4.72 ns, of which 2.16 ns from RWL low while RBL recovers | read, ss, 1.08 V, 0 C, probed (2026-12-24) |
