@@ -131,33 +131,48 @@ specification remain on `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
 Each macro testbench run is single-threaded. Minutes of one run (wall time of its run folder, eight runs in
 parallel on an eight-core machine, so each is slower than alone), from the clean-clone `.ci/run` of commit
-98f936f on 2026-12-24, on an eight-core AMD EPYC (Zen 1, 2.0 GHz) virtual machine:
+6458af1 on 2026-12-24, on an eight-core AMD EPYC (Zen 1, 2.0 GHz) virtual machine:
 
 | Bench | Runs in sign-off | Minutes a run | Minutes in all | Note |
 |---|---|---|---|---|
-| read | 10 | 2.1 to 2.9 | 24 | two reads of preset words after a wake |
-| split | 50 | 1.8 to 2.7 | 106 | two reads of preset complementary words |
-| wake | 10 | 2.6 to 3.2 | 29 | |
-| standby | 1 | 3.0 | 3 | 20 us asleep from power-up |
-| energy | 1 | 2.7 | 3 | four reads of preset words |
-| function | 21 | 24.2 to 30.7 | 577 | 64 accesses and a power-down at a 5 ns period |
-| osc | 12 | 11.5 to 17.8 | 182 | the ring runs through the whole run at a 20 ps step limit |
-| modes | 1 | 7.7 | 8 | four mode-change cases |
-| pd_race | 16 | 2.2 to 3.1 | 39 | one PD offset a run |
-| signoff/core.toml | whole | 20 s wall | | DRC, LVS, extraction, four block rows, one fault |
+| read | 10 | 1.6 to 2.3 | 19 | two reads of preset words after a wake |
+| split | 50 | 1.5 to 2.3 | 95 | two reads of preset complementary words; the run ends 4 ns after the second edge |
+| wake | 10 | 2.5 to 3.3 | 29 | |
+| standby | 1 | 2.9 | 3 | 20 us asleep from power-up |
+| energy | 1 | 2.5 | 3 | four reads of preset words |
+| function | 21 | 24.7 to 32.0 | 607 | 64 accesses and a power-down at a 5 ns period |
+| osc | 12 | 4.3 to 5.1 | 57 | test-mode entry and the loop at code 0 alone, 20 ps step limit |
+| modes | 1 | 6.6 | 7 | four mode-change cases |
+| pd_race | 16 | 1.8 to 2.4 | 33 | one PD offset a run |
+| signoff/core.toml | whole | 19 s wall | | DRC, LVS, extraction, four block rows, one fault |
+| osc_codes | not in sign-off | 11.5 to 17.8 (as osc, run of 98f936f) | | the loop at each of the four codes in turn |
 | trim | not in sign-off | about 2 (sim) | | split at each code |
 
 The minutes in all are the summed wall times of the single-threaded run folders, each with a core of
-its own, so they stand close to CPU minutes. In all, CI needed about 970 such minutes, and the function
-bench, run at 21 corners, is 60% of it. The whole run took 122 minutes wall (7344 s), of which
-`signoff run signoff/bagrbl.toml` took 7294 s, and ended SIGNOFF OPEN. Two read runs outside CI (about
-4 CPU minutes) shared the machine for 4 minutes while the function runs were going. This is over the
-75-minute aim, and over the 120 minutes that a CI run may take, on this machine. The benches themselves
-cost what they did before: those two read runs at tt, side by side, took 252 CPU s (user time) on commit
-014b1ec and 250 CPU s on 98f936f. The same benches took 1.2 to 1.4 minutes a read run and 16.5 to 20.6
-minutes a function run in the clean-clone run of 014b1ec (77 minutes wall) on the machine used then, and
-CI's own run of bf59791 took 72.8 minutes, so the machine sets most of the difference. The step limits
-were tried once more on this machine (`doc/failures.rst`), without a gain that could be kept.
+its own, so they stand close to CPU minutes. In all, CI needed about 852 such minutes, and the function
+bench, run at 21 corners, is 71% of it. The whole run took 108 minutes wall (6493 s), of which
+`signoff run signoff/bagrbl.toml` took 6446 s, and ended SIGNOFF OPEN with the same figures as the run
+of 98f936f. Nothing else ran on the machine during it.
+
+CI's own run of 7f899e1 did not finish within its 7200 s. The clean-clone run of 98f936f here had taken
+122 minutes (about 970 run-folder minutes). Three changes in 6458af1 brought it to 108:
+- The osc bench keeps only code 0's window: test-mode entry, the start-up and the fastest loop, which
+  are all that its rows (loop_startup, counter_clock) read. It now ends 22 ns after TM rises instead
+  of stepping through the four codes (182 to 57 minutes). The four-code run is the osc_codes bench,
+  which signoff runs only on request (`signoff sim signoff/bagrbl.toml osc_codes --corner tt`); the
+  loop periods at each code above come from the four-code run of 98f936f.
+- KLU on every macro bench (the function bench had it already). On the read bench at tt, 1.08 V, 0 C it
+  took the same time points and gave the same access time as the default solver in 12% less CPU, and
+  the figures of this run equal those of the run of 98f936f.
+- The split run ends 4 ns after its second clock edge instead of 7.5 ns (106 to 95 minutes with KLU).
+
+This is still over the 75-minute aim of issue 6 on this machine, and 12 minutes inside the 120 that a CI
+run may take. The function runs were slower this time (24.7 to 32.0 minutes against 24.2 to 30.7). A
+read run spends about 80% of its analysis time loading the kit's PSP devices (ngspice's own statistics:
+90 of 112 s at tt, 1.08 V, 0 C), so the per-step cost is in the device models. A write ends on the replica
+trip delayed by four stages, so a write cycle is no shorter than a read's and the function schedule can't
+gain there. The step limits were tried once more on this machine (`doc/failures.rst`), without a gain that
+could be kept.
 
 ## Repository
 
