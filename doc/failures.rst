@@ -288,3 +288,15 @@ The RBL precharge device went from 1 to 3 um, the set stack of the ring latch fr
 reset stack from 1.2 to 2.4 um, and the same run gave a start-up of 19.1 ns at 0 C and 18.9 ns at 85 C
 (period 4.12 ns at 85 C).
 The largest stage left is RBL rising to the RBLOK threshold at about 0.8 VDDP.
+
+CI over its time
+----------------
+
+CI's own run of 7f899e1 did not finish within its 7200 s; the clean-clone run of 98f936f on an eight-core
+Zen 1 machine had taken 122 minutes (about 970 run-folder minutes). Cause: the benches' CPU, mostly the
+21 function runs (577 minutes) and the osc bench, which stepped through all four trim codes at a 20 ps step
+limit in every one of its 12 runs (182 minutes) though its rows read only code 0. Fix (6458af1): osc keeps
+the code-0 window and the four-code run became the osc_codes bench outside CI; KLU on every macro bench;
+the split run ends 4 ns after its second edge. The clean-clone run of 6458af1 took 108 minutes (852
+run-folder minutes) with every figure unchanged. The function bench is left as it was (function_time in
+``signoff/pending``).

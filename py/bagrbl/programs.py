@@ -53,7 +53,9 @@ def split():
     program.wake(WAKE_SETTLE_NS)
     program.read(6)
     program.read(9)
-    # the run ends 4 ns after the second edge: SE has fired and the bitlines are past their lowest by then
+    # the schedule ends 4 ns after the second edge (the deck stops 0.5 ns later): in the clean-clone run of
+    # 6458af1 the data bitlines of the second read were lowest at most 3.58 ns after its edge (ss) and back
+    # near the rail at the end of every one of the 50 runs
     return program.finish(tail_ns=SPLIT_TAIL_NS)
 
 

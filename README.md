@@ -145,7 +145,7 @@ parallel on an eight-core machine, so each is slower than alone), from the clean
 | modes | 1 | 6.6 | 7 | four mode-change cases |
 | pd_race | 16 | 1.8 to 2.4 | 33 | one PD offset a run |
 | signoff/core.toml | whole | 19 s wall | | DRC, LVS, extraction, four block rows, one fault |
-| osc_codes | not in sign-off | 11.5 to 17.8 (as osc, run of 98f936f) | | the loop at each of the four codes in turn |
+| osc_codes | not in sign-off | not run since it was split off (11.5 to 17.8 as the four-code osc of 98f936f, before KLU) | | the loop at each of the four codes in turn |
 | trim | not in sign-off | about 2 (sim) | | split at each code |
 
 The minutes in all are the summed wall times of the single-threaded run folders, each with a core of
@@ -165,13 +165,15 @@ CI's own run of 7f899e1 did not finish within its 7200 s. The clean-clone run of
   took the same time points and gave the same access time as the default solver in 12% less CPU, and
   the figures of this run equal those of the run of 98f936f.
 - The split run ends 4 ns after its second clock edge instead of 7.5 ns (106 to 95 minutes with KLU).
+  In that run the data bitlines of the second read were lowest at most 3.58 ns after its edge (ss) and
+  back near the rail at the end of all 50 runs, and bitline_low spans -0.034 to 0.179 V as before.
 
 This is still over the 75-minute aim of issue 6 on this machine, and 12 minutes inside the 120 that a CI
 run may take. The function runs were slower this time (24.7 to 32.0 minutes against 24.2 to 30.7). A
 read run spends about 80% of its analysis time loading the kit's PSP devices (ngspice's own statistics:
 90 of 112 s at tt, 1.08 V, 0 C), so the per-step cost is in the device models. A write ends on the replica
-trip delayed by four stages, so a write cycle is no shorter than a read's and the function schedule can't
-gain there. The step limits were tried once more on this machine (`doc/failures.rst`), without a gain that
+trip delayed by four stages (read from `cells/ctl_wdly.sch`, not simulated for this), so a write cycle is
+no shorter than a read's and the function schedule can't gain there. The step limits were tried once more on this machine (`doc/failures.rst`), without a gain that
 could be kept.
 
 ## Repository
