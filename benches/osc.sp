@@ -1,4 +1,4 @@
-bagrbl osc: test-mode entry and the loop at code 0, its start-up and fastest period
+bagrbl osc: test-mode entry and start-up at the heaviest trim code, then the loop at code 0
 .lib cornerMOSlv.lib mos_tt
 .include ../build/netlist/leaves.spice
 .include ../spice/control.sp

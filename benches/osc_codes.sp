@@ -1,4 +1,4 @@
-bagrbl osc_codes: test-mode loop at every trim code in turn, run while designing
+bagrbl osc_codes: test-mode entry at the heaviest trim code, then the loop at each code in turn
 .lib cornerMOSlv.lib mos_tt
 .include ../build/netlist/leaves.spice
 .include ../spice/control.sp

@@ -11,11 +11,12 @@ C {ipin.sym} 0 -500 0 0 {name=p2 lab=RST}
 C {ipin.sym} 0 -480 0 0 {name=p3 lab=TMODE}
 C {ipin.sym} -300 -460 0 0 {name=p9 lab=RWL}
 C {ipin.sym} -300 -480 0 0 {name=p8 lab=RBLOK}
+C {ipin.sym} -300 -500 0 0 {name=p10 lab=BUSY}
 C {opin.sym} 0 -460 0 0 {name=p4 lab=CLKI}
 C {opin.sym} 0 -440 0 0 {name=p5 lab=REQ}
 C {iopin.sym} 0 -420 0 0 {name=p6 lab=VDDP}
 C {iopin.sym} 0 -400 0 0 {name=p7 lab=VSS}
-T {disarm nor3 of RST, TMODE and the recovery hold} 180 -380 0 0 0.2 0.2 {}
+T {disarm nor4 of RST, TMODE, the recovery hold and BUSY} 180 -380 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 200 -300 0 0 {name=MP1 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l1 lab=VDDP}
 C {lab_pin.sym} 180 -300 0 0 {name=l2 lab=RST}
@@ -186,14 +187,14 @@ C {lab_pin.sym} 2820 0 0 0 {name=l128 lab=VSS}
 C {sym/pfet.sym} 200 400 0 0 {name=MP17 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l129 lab=n6}
 C {lab_pin.sym} 180 400 0 0 {name=l130 lab=hold}
-C {lab_pin.sym} 220 430 0 0 {name=l131 lab=dis_n}
+C {lab_pin.sym} 220 430 0 0 {name=l131 lab=n10}
 C {lab_pin.sym} 220 400 0 0 {name=l132 lab=VDDP}
 C {sym/nfet.sym} 460 400 0 0 {name=MN17 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 370 0 0 {name=l133 lab=dis_n}
 C {lab_pin.sym} 440 400 0 0 {name=l134 lab=hold}
 C {lab_pin.sym} 480 430 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 480 400 0 0 {name=l136 lab=VSS}
-T {third input of the disarm nor, same sizes as the first two; arming is never the critical edge} 160 320 0 0 0.2 0.2 {}
+T {third and fourth inputs of the disarm nor, same sizes as the first two; arming is never the critical edge} 160 320 0 0 0.2 0.2 {}
 T {recovery hold: set by TMODE, cleared once RBLOK is high and RWL is low, so no read starts on a part-discharged RBL after test mode} 160 600 0 0 0.2 0.2 {}
 T {minimum sizes throughout: the hold falls within a few hundred ps and only gates re-arming} 160 630 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 200 700 0 0 {name=MN18 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
@@ -256,3 +257,14 @@ C {lab_pin.sym} 1520 930 0 0 {name=l181 lab=hold}
 C {lab_pin.sym} 1480 960 0 0 {name=l182 lab=hold_n}
 C {lab_pin.sym} 1520 990 0 0 {name=l183 lab=VDDP}
 C {lab_pin.sym} 1520 960 0 0 {name=l184 lab=VDDP}
+T {BUSY disarms: an edge during an access must not clock the address and write-enable registers} 160 1100 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 200 1200 0 0 {name=MP24 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 0 {name=l185 lab=n10}
+C {lab_pin.sym} 180 1200 0 0 {name=l186 lab=BUSY}
+C {lab_pin.sym} 220 1230 0 0 {name=l187 lab=dis_n}
+C {lab_pin.sym} 220 1200 0 0 {name=l188 lab=VDDP}
+C {sym/nfet.sym} 460 1200 0 0 {name=MN24 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1170 0 0 {name=l189 lab=dis_n}
+C {lab_pin.sym} 440 1200 0 0 {name=l190 lab=BUSY}
+C {lab_pin.sym} 480 1230 0 0 {name=l191 lab=VSS}
+C {lab_pin.sym} 480 1200 0 0 {name=l192 lab=VSS}

@@ -17,7 +17,7 @@ C {opin.sym} 0 -120 0 0 {name=p10 lab=RPRE_N}
 C {opin.sym} 0 -100 0 0 {name=p11 lab=RBLOK}
 C {iopin.sym} 0 -80 0 0 {name=p12 lab=VDDP}
 C {iopin.sym} 0 -60 0 0 {name=p13 lab=VSS}
-C {sym/nfet.sym} 200 0 0 0 {name=MTN w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 200 0 0 0 {name=MTN w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=TRIP_X}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=RBL}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=VSS}
@@ -32,12 +32,12 @@ C {lab_pin.sym} 700 -30 0 0 {name=l9 lab=TRIP_N}
 C {lab_pin.sym} 660 0 0 0 {name=l10 lab=TRIP_X}
 C {lab_pin.sym} 700 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 700 0 0 0 {name=l12 lab=VSS}
-C {sym/pfet.sym} 920 0 0 0 {name=MB1P w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 920 0 0 0 {name=MB1P w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -30 0 0 {name=l13 lab=TRIP_N}
 C {lab_pin.sym} 900 0 0 0 {name=l14 lab=TRIP_X}
 C {lab_pin.sym} 940 30 0 0 {name=l15 lab=VDDP}
 C {lab_pin.sym} 940 0 0 0 {name=l16 lab=VDDP}
-C {sym/nfet.sym} 1160 0 0 0 {name=MB2N w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 1160 0 0 0 {name=MB2N w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -30 0 0 {name=l17 lab=TRIP}
 C {lab_pin.sym} 1140 0 0 0 {name=l18 lab=TRIP_N}
 C {lab_pin.sym} 1180 30 0 0 {name=l19 lab=VSS}
@@ -107,12 +107,12 @@ C {lab_pin.sym} 1420 370 0 0 {name=l69 lab=SE}
 C {lab_pin.sym} 1380 400 0 0 {name=l70 lab=SE_N}
 C {lab_pin.sym} 1420 430 0 0 {name=l71 lab=VDDP}
 C {lab_pin.sym} 1420 400 0 0 {name=l72 lab=VDDP}
-C {sym/nfet.sym} 200 600 0 0 {name=MKN1 w=0.45u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 200 600 0 0 {name=MKN1 w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l73 lab=RBLOK_N}
 C {lab_pin.sym} 180 600 0 0 {name=l74 lab=RBL}
 C {lab_pin.sym} 220 630 0 0 {name=l75 lab=RBLOK_X}
 C {lab_pin.sym} 220 600 0 0 {name=l76 lab=VSS}
-C {sym/nfet.sym} 440 600 0 0 {name=MKN2 w=0.45u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 440 600 0 0 {name=MKN2 w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 570 0 0 {name=l77 lab=RBLOK_X}
 C {lab_pin.sym} 420 600 0 0 {name=l78 lab=RBL}
 C {lab_pin.sym} 460 630 0 0 {name=l79 lab=VSS}
@@ -147,39 +147,39 @@ C {lab_pin.sym} 460 770 0 0 {name=l101 lab=RBLOK}
 C {lab_pin.sym} 420 800 0 0 {name=l102 lab=RBLOK_N}
 C {lab_pin.sym} 460 830 0 0 {name=l103 lab=VDDP}
 C {lab_pin.sym} 460 800 0 0 {name=l104 lab=VDDP}
-C {sym/nfet.sym} 680 800 0 0 {name=MMN w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 680 800 0 0 {name=MMN w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 770 0 0 {name=l105 lab=TMODE_N}
 C {lab_pin.sym} 660 800 0 0 {name=l106 lab=TMODE}
 C {lab_pin.sym} 700 830 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 700 800 0 0 {name=l108 lab=VSS}
-C {sym/pfet.sym} 920 800 0 0 {name=MMP w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 920 800 0 0 {name=MMP w=1.8u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 770 0 0 {name=l109 lab=TMODE_N}
 C {lab_pin.sym} 900 800 0 0 {name=l110 lab=TMODE}
 C {lab_pin.sym} 940 830 0 0 {name=l111 lab=VDDP}
 C {lab_pin.sym} 940 800 0 0 {name=l112 lab=VDDP}
-C {sym/nfet.sym} 1160 800 0 0 {name=MRN w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 1160 800 0 0 {name=MRN w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 770 0 0 {name=l113 lab=PRE}
 C {lab_pin.sym} 1140 800 0 0 {name=l114 lab=PRE_N}
 C {lab_pin.sym} 1180 830 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 1180 800 0 0 {name=l116 lab=VSS}
-C {sym/pfet.sym} 1400 800 0 0 {name=MRP w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 1400 800 0 0 {name=MRP w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 0 {name=l117 lab=PRE}
 C {lab_pin.sym} 1380 800 0 0 {name=l118 lab=PRE_N}
 C {lab_pin.sym} 1420 830 0 0 {name=l119 lab=VDDP}
 C {lab_pin.sym} 1420 800 0 0 {name=l120 lab=VDDP}
-C {sym/nfet.sym} 200 1000 0 0 {name=MAN1 w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 200 1000 0 0 {name=MAN1 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l121 lab=RING_N}
-C {lab_pin.sym} 180 1000 0 0 {name=l122 lab=TMODE}
+C {lab_pin.sym} 180 1000 0 0 {name=l122 lab=RPRE_N}
 C {lab_pin.sym} 220 1030 0 0 {name=l123 lab=SET_1}
 C {lab_pin.sym} 220 1000 0 0 {name=l124 lab=VSS}
-C {sym/nfet.sym} 440 1000 0 0 {name=MAN2 w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 440 1000 0 0 {name=MAN2 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 970 0 0 {name=l125 lab=SET_1}
 C {lab_pin.sym} 420 1000 0 0 {name=l126 lab=RBLOK}
 C {lab_pin.sym} 460 1030 0 0 {name=l127 lab=SET_2}
 C {lab_pin.sym} 460 1000 0 0 {name=l128 lab=VSS}
-C {sym/nfet.sym} 680 1000 0 0 {name=MAN3 w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 680 1000 0 0 {name=MAN3 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 970 0 0 {name=l129 lab=SET_2}
-C {lab_pin.sym} 660 1000 0 0 {name=l130 lab=RPRE_N}
+C {lab_pin.sym} 660 1000 0 0 {name=l130 lab=TMODE}
 C {lab_pin.sym} 700 1030 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 700 1000 0 0 {name=l132 lab=VSS}
 C {sym/nfet.sym} 920 1000 0 0 {name=MAN4 w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 460 1170 0 0 {name=l149 lab=RING_N}
 C {lab_pin.sym} 420 1200 0 0 {name=l150 lab=RING}
 C {lab_pin.sym} 460 1230 0 0 {name=l151 lab=SET_3}
 C {lab_pin.sym} 460 1200 0 0 {name=l152 lab=VDDP}
-C {sym/nfet.sym} 680 1200 0 0 {name=MCN1 w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 680 1200 0 0 {name=MCN1 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 1170 0 0 {name=l153 lab=RING}
 C {lab_pin.sym} 660 1200 0 0 {name=l154 lab=SE}
 C {lab_pin.sym} 700 1230 0 0 {name=l155 lab=VSS}
@@ -237,22 +237,22 @@ C {lab_pin.sym} 460 1370 0 0 {name=l173 lab=RING}
 C {lab_pin.sym} 420 1400 0 0 {name=l174 lab=RING_N}
 C {lab_pin.sym} 460 1430 0 0 {name=l175 lab=RESET_2}
 C {lab_pin.sym} 460 1400 0 0 {name=l176 lab=VDDP}
-C {sym/nfet.sym} 680 1400 0 0 {name=MU1N w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 680 1400 0 0 {name=MU1N w=0.45u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 1370 0 0 {name=l177 lab=RING_B}
 C {lab_pin.sym} 660 1400 0 0 {name=l178 lab=RING}
 C {lab_pin.sym} 700 1430 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 700 1400 0 0 {name=l180 lab=VSS}
-C {sym/pfet.sym} 920 1400 0 0 {name=MU1P w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 920 1400 0 0 {name=MU1P w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 1370 0 0 {name=l181 lab=RING_B}
 C {lab_pin.sym} 900 1400 0 0 {name=l182 lab=RING}
 C {lab_pin.sym} 940 1430 0 0 {name=l183 lab=VDDP}
 C {lab_pin.sym} 940 1400 0 0 {name=l184 lab=VDDP}
-C {sym/nfet.sym} 1160 1400 0 0 {name=MU2N w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 1160 1400 0 0 {name=MU2N w=0.9u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1370 0 0 {name=l185 lab=RING_D}
 C {lab_pin.sym} 1140 1400 0 0 {name=l186 lab=RING_B}
 C {lab_pin.sym} 1180 1430 0 0 {name=l187 lab=VSS}
 C {lab_pin.sym} 1180 1400 0 0 {name=l188 lab=VSS}
-C {sym/pfet.sym} 1400 1400 0 0 {name=MU2P w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 1400 1400 0 0 {name=MU2P w=1.8u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1370 0 0 {name=l189 lab=RING_D}
 C {lab_pin.sym} 1380 1400 0 0 {name=l190 lab=RING_B}
 C {lab_pin.sym} 1420 1430 0 0 {name=l191 lab=VDDP}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 1420 1570 0 0 {name=l213 lab=PRE_RING}
 C {lab_pin.sym} 1380 1600 0 0 {name=l214 lab=RWL}
 C {lab_pin.sym} 1420 1630 0 0 {name=l215 lab=VSS}
 C {lab_pin.sym} 1420 1600 0 0 {name=l216 lab=VSS}
-C {sym/nfet.sym} 200 1800 0 0 {name=MPN3 w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 200 1800 0 0 {name=MPN3 w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l217 lab=PRE_RING}
 C {lab_pin.sym} 180 1800 0 0 {name=l218 lab=RBLOK}
 C {lab_pin.sym} 220 1830 0 0 {name=l219 lab=VSS}
@@ -295,7 +295,7 @@ C {lab_pin.sym} 220 1800 0 0 {name=l220 lab=VSS}
 C {sym/pfet.sym} 440 1800 0 0 {name=MPP1 w=1.5u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 1770 0 0 {name=l221 lab=PRE_1}
 C {lab_pin.sym} 420 1800 0 0 {name=l222 lab=RING}
-C {lab_pin.sym} 460 1830 0 0 {name=l223 lab=VDDP}
+C {lab_pin.sym} 460 1830 0 0 {name=l223 lab=PRE_0}
 C {lab_pin.sym} 460 1800 0 0 {name=l224 lab=VDDP}
 C {sym/pfet.sym} 680 1800 0 0 {name=MPP2 w=1.5u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 1770 0 0 {name=l225 lab=PRE_2}
@@ -307,50 +307,61 @@ C {lab_pin.sym} 940 1770 0 0 {name=l229 lab=PRE_RING}
 C {lab_pin.sym} 900 1800 0 0 {name=l230 lab=RWL}
 C {lab_pin.sym} 940 1830 0 0 {name=l231 lab=PRE_2}
 C {lab_pin.sym} 940 1800 0 0 {name=l232 lab=VDDP}
-C {sym/nfet.sym} 1160 1800 0 0 {name=MHN1 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 1160 1800 0 0 {name=MHN1 w=1.5u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1770 0 0 {name=l233 lab=RPRE_N}
-C {lab_pin.sym} 1140 1800 0 0 {name=l234 lab=TMODE}
+C {lab_pin.sym} 1140 1800 0 0 {name=l234 lab=PRE_RING}
 C {lab_pin.sym} 1180 1830 0 0 {name=l235 lab=HOLD_1}
 C {lab_pin.sym} 1180 1800 0 0 {name=l236 lab=VSS}
-C {sym/nfet.sym} 1400 1800 0 0 {name=MHN2 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 1400 1800 0 0 {name=MHN2 w=1.5u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1770 0 0 {name=l237 lab=HOLD_1}
-C {lab_pin.sym} 1380 1800 0 0 {name=l238 lab=PRE_RING}
+C {lab_pin.sym} 1380 1800 0 0 {name=l238 lab=TMODE}
 C {lab_pin.sym} 1420 1830 0 0 {name=l239 lab=VSS}
 C {lab_pin.sym} 1420 1800 0 0 {name=l240 lab=VSS}
-C {sym/nfet.sym} 200 2000 0 0 {name=MHN3 w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 200 2000 0 0 {name=MHN3 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1970 0 0 {name=l241 lab=RPRE_N}
 C {lab_pin.sym} 180 2000 0 0 {name=l242 lab=TMODE_N}
 C {lab_pin.sym} 220 2030 0 0 {name=l243 lab=HOLD_2}
 C {lab_pin.sym} 220 2000 0 0 {name=l244 lab=VSS}
-C {sym/nfet.sym} 440 2000 0 0 {name=MHN4 w=0.6u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 440 2000 0 0 {name=MHN4 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 1970 0 0 {name=l245 lab=HOLD_2}
 C {lab_pin.sym} 420 2000 0 0 {name=l246 lab=PRE}
 C {lab_pin.sym} 460 2030 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 460 2000 0 0 {name=l248 lab=VSS}
-C {sym/pfet.sym} 680 2000 0 0 {name=MHP1 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 680 2000 0 0 {name=MHP1 w=2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 1970 0 0 {name=l249 lab=HOLD_3}
 C {lab_pin.sym} 660 2000 0 0 {name=l250 lab=TMODE}
 C {lab_pin.sym} 700 2030 0 0 {name=l251 lab=VDDP}
 C {lab_pin.sym} 700 2000 0 0 {name=l252 lab=VDDP}
-C {sym/pfet.sym} 920 2000 0 0 {name=MHP2 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 920 2000 0 0 {name=MHP2 w=2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 1970 0 0 {name=l253 lab=HOLD_3}
 C {lab_pin.sym} 900 2000 0 0 {name=l254 lab=PRE_RING}
 C {lab_pin.sym} 940 2030 0 0 {name=l255 lab=VDDP}
 C {lab_pin.sym} 940 2000 0 0 {name=l256 lab=VDDP}
-C {sym/pfet.sym} 1160 2000 0 0 {name=MHP3 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 1160 2000 0 0 {name=MHP3 w=2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1970 0 0 {name=l257 lab=RPRE_N}
 C {lab_pin.sym} 1140 2000 0 0 {name=l258 lab=TMODE_N}
 C {lab_pin.sym} 1180 2030 0 0 {name=l259 lab=HOLD_3}
 C {lab_pin.sym} 1180 2000 0 0 {name=l260 lab=VDDP}
-C {sym/pfet.sym} 1400 2000 0 0 {name=MHP4 w=1.2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 1400 2000 0 0 {name=MHP4 w=2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1970 0 0 {name=l261 lab=RPRE_N}
 C {lab_pin.sym} 1380 2000 0 0 {name=l262 lab=PRE}
 C {lab_pin.sym} 1420 2030 0 0 {name=l263 lab=HOLD_3}
 C {lab_pin.sym} 1420 2000 0 0 {name=l264 lab=VDDP}
-T {weak pull-down raises the trip point and speeds the rising edge} 160 -80 0 0 0.2 0.2 {}
+T {6.7:1 skew raises the trip point; the 0.6 um pull-down ends the restore, where rbl creeps} 160 -80 0 0 0.2 0.2 {}
 T {wide stack, only the falling edge is critical} 160 320 0 0 0.2 0.2 {}
 T {16 sense amplifiers and 13 fF of wire} 1120 320 0 0 0.2 0.2 {}
-T {strong feedback puts the rising threshold near 0.8 VDDP at every corner} 640 520 0 0 0.2 0.2 {}
+T {rising threshold about 0.65 VDDP; near 0.8 VDDP the flip waited on the slow end of the restore} 640 520 0 0 0.2 0.2 {}
 T {reset-dominant latch, so a late se fall only delays the next wordline} 640 1120 0 0 0.2 0.2 {}
-T {set stack at 0.9 um and reset stack at 2.4 um, they pace the test loop} 160 920 0 0 0.2 0.2 {}
+T {set stack at 1.2 um and reset stack at 2.4 um, they pace the test loop; the last input to arrive sits next to the output} 160 920 0 0 0.2 0.2 {}
 T {pass gate keeps WLEN to RWLEN to one switch delay in normal mode} 160 1520 0 0 0.2 0.2 {}
+T {TMODE_N holds pre_ring low outside test mode, so it does not toggle on every read; its device is the widest of the stack because its gate never switches in a read} 160 2100 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 200 2200 0 0 {name=MPN4 w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2170 0 0 {name=l361 lab=PRE_RING}
+C {lab_pin.sym} 180 2200 0 0 {name=l362 lab=TMODE_N}
+C {lab_pin.sym} 220 2230 0 0 {name=l363 lab=VSS}
+C {lab_pin.sym} 220 2200 0 0 {name=l364 lab=VSS}
+C {sym/pfet.sym} 440 2200 0 0 {name=MPP4 w=3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 2170 0 0 {name=l365 lab=PRE_0}
+C {lab_pin.sym} 420 2200 0 0 {name=l366 lab=TMODE_N}
+C {lab_pin.sym} 460 2230 0 0 {name=l367 lab=VDDP}
+C {lab_pin.sym} 460 2200 0 0 {name=l368 lab=VDDP}

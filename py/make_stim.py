@@ -1,5 +1,6 @@
 """Writes the testbenches' pin vector files into the folder given."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -37,8 +38,9 @@ def main(folder):
     out.mkdir(parents=True, exist_ok=True)
     schedules = programs.all_schedules()
     for name, schedule in schedules.items():
+        # the run stops on a whole nanosecond, at most 1 ns past the schedule's end
         (out / f"{name}_pins.sp").write_text(
-            HEADER + schedule.pwl_sources() + f".param tstop={schedule.end_ns + 1:.0f}n\n")
+            HEADER + schedule.pwl_sources() + f".param tstop={math.floor(schedule.end_ns + 1)}n\n")
         (out / f"{name}_init.sp").write_text(array_init(schedule.preset))
         print(f"{name}: {schedule.end_ns:.1f} ns, {len(schedule.reads)} reads, {len(schedule.writes)} writes")
 

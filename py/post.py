@@ -93,19 +93,23 @@ def osc(waves, vdd, program=programs.osc):
     entry = waves.crossing("tm", vdd / 2, tm - 1e-9, tm + 2e-9)
     if entry is None:
         raise VoidFigure("TM did not rise")
-    code0_end = schedule.windows[0][2] * 1e-9
-    edges = measures.rising_edges(waves, "div", vdd / 2, entry, code0_end)
+    first_code, _, first_end = schedule.windows[0]
+    edges = measures.rising_edges(waves, "div", vdd / 2, entry, first_end * 1e-9)
     if len(edges) < 2:
-        raise VoidFigure("the divided loop made no full period at code 0")
-    figures = {"start_ns": (edges[1] - entry) * 1e9, "div_mhz_code0": 1e-6 / (edges[-1] - edges[-2])}
-    loop = []
+        raise VoidFigure(f"the divided loop made no full period at code {first_code}")
+    figures = {"start_ns": (edges[1] - entry) * 1e9}
+    loop = {}
     for code, begin, end in schedule.windows:
         settle = begin + min(3.0, (end - begin) / 3)
         _, period = measures.periods(waves, "rwl", vdd / 2, settle * 1e-9, (end - 0.5) * 1e-9)
-        loop.append(period)
+        loop[code] = period
         figures[f"period_ns_code{code}"] = period * 1e9
-    if len(loop) > 1:
-        figures["code_order_errors"] = sum(1 for a, b in zip(loop, loop[1:]) if b <= a)
+    # the divider halves twice, so the counter's clock is a quarter of the fastest loop
+    if 0 in loop:
+        figures["div_mhz_code0"] = 1e-6 / (4 * loop[0])
+    ordered = [loop[code] for code in sorted(loop)]
+    if len(ordered) > 1:
+        figures["code_order_errors"] = sum(1 for a, b in zip(ordered, ordered[1:]) if b <= a)
     return figures
 
 

@@ -9,7 +9,7 @@ xaon PD TM BUSY REQ GO TRIP VDDP SLEEP RST RST_N CLAMP TMODE QEN CLEAR VDD VSS a
 xctl CLK A0 A1 A2 A3 WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + RST RST_N TMODE TRIP RWL RBLOK
 + AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
-+ BUSY GO REQ WLEN STOP_EN PRE_N WEN RD VDDP VSS control
++ BUSY GO REQ WLEN STOP_EN WSTOP PRE_N WEN RD VDDP VSS control
 
 * row decoder
 xdec AR0 AR1 AR2 AR3 WLEN RWLEN STOP_N CLAMP
@@ -21,8 +21,8 @@ xse RBL WLEN PRE_N TMODE RD RWL TRIP SE RWLEN RPRE_N RBLOK VDDP VSS se_gen
 xdiv RWLEN divrst DIV VDDP VSS div4
 xdivrst divrst TMODE VDDP VSS sg13g2_inv_1
 
-* a read's wordlines end two gates after rbl trips, ahead of the row drivers
-xstop RBL STOP_EN STOP_N VDDP VSS wl_stop
+* a read's wordlines end two gates after rbl trips, a write's two gates after DONE
+xstop RBL STOP_EN WSTOP STOP_N VDDP VSS wl_stop
 
 * data columns
 xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N DR0 WEN SE CLEAR QEN Q0 VDDP VDDA VDD VSS column

@@ -2,12 +2,12 @@
 .subckt control CLK A0 A1 A2 A3 WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + RST RST_N TMODE TRIP RWL RBLOK
 + AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15
-+ BUSY GO REQ WLEN STOP_EN PRE_N WEN RD VDDP VSS
++ BUSY GO REQ WLEN STOP_EN WSTOP PRE_N WEN RD VDDP VSS
 
 * clock edge and buffer
-xedge CLK RST TMODE RWL RBLOK clki REQ VDDP VSS ctl_edge
-* buf_8: with a buf_2 a write at ss ended 0.1 ns later, and sleep entry after it met the strobe of Q
-xclkbuf clkb clki VDDP VSS sg13g2_buf_8
+xedge CLK RST TMODE RWL RBLOK BUSY clki REQ VDDP VSS ctl_edge
+* buf_4: the register clock spine toggles on every access, and a buf_8 cost read energy
+xclkbuf clkb clki VDDP VSS sg13g2_buf_4
 * register clock spine past 22 flops, about 150 um
 cclkb clkb VSS 30f
 
@@ -40,21 +40,21 @@ xrd15 DR15 clkd D15 RST_N VDDP VSS sg13g2_dfrbpq_1
 xtie one VDDP VSS sg13g2_tiehi
 xrgo go clkb one gorst_n VDDP VSS sg13g2_dfrbpq_1
 xacc go done RST TMODE BUSY gorst_n VDDP VSS access_latch
-xwdly TRIP wer done VDDP VSS ctl_wdly
+xwdly TRIP wer TMODE done WSTOP VDDP VSS ctl_wdly
 
 * wordline enable
 xwlen BUSY done WLEN VDDP VSS ctl_wlen
 * wlen runs to the low predecoder and the replica row, about 60 um
 cwlen WLEN VSS 12f
 
-* read stop enable; writes and test mode keep their wordlines to the end
+* read stop enable; a write stops on WSTOP from the write-end delay, test mode keeps its wordline
 xstopen STOP_EN RD tmode_n VDDP VSS sg13g2_and2_1
 
 * precharge off from BUSY until the replica wordline is low again
 xtmn tmode_n TMODE VDDP VSS sg13g2_inv_1
-xpre pre_raw RWL tmode_n BUSY VDDP VSS sg13g2_a21o_1
-* buf_4: PRE_N carries 16 precharges of 1.3 um of PMOS gate, two se_gen gates and 13 fF of spine
-xprebuf PRE_N pre_raw VDDP VSS sg13g2_buf_4
+xpre pre_raw_n RWL tmode_n BUSY VDDP VSS sg13g2_a21oi_1
+* inv_4: PRE_N carries 16 precharges of 1.3 um of PMOS gate, two se_gen gates and 13 fF of spine
+xprebuf PRE_N pre_raw_n VDDP VSS sg13g2_inv_4
 
 * write enable and read select
 xwen wen_raw BUSY wer VDDP VSS sg13g2_and2_1

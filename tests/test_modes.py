@@ -173,3 +173,16 @@ def test_pd_race_pins_sweep_pd_from_the_parameter():
     assert text.count("vs_pd ") == 1
     assert "pd_ns" in text
     assert f"({programs.pd_race().sweep_edge_ns}+pd_ns)*1e-9" in text
+
+
+def test_modes_counts_an_access_from_an_edge_during_a_write(schedule):
+    edge = schedule.dropped[0].clk_ns
+    waves = modes_waves(schedule, extra_busy=[((edge + 0.7, edge + 1.7), (edge, edge + 1.0))])
+    assert measures.modes_errors(waves, schedule, VDD) == 1
+
+
+def test_modes_schedules_the_dropped_edge_inside_the_write():
+    schedule = programs.modes()
+    edge = schedule.dropped[0].clk_ns
+    write = [access for access in schedule.writes if access.clk_ns < edge][-1]
+    assert 0.5 < edge - write.clk_ns < 2.0

@@ -31,37 +31,51 @@ def osc_waves(periods_ns, start_delay_ns=3.0, program=programs.osc_codes):
     return Waves(names, np.column_stack([time, np.zeros_like(time), tm, div, rwl]))
 
 
-def test_osc_sign_off_bench_keeps_code_0_alone():
-    figures = post.osc(osc_waves([2.0], program=programs.osc), VDD)
+def test_osc_sign_off_bench_starts_at_code_3_and_ends_at_code_0():
+    figures = post.osc(osc_waves([2.4, 2.0], program=programs.osc), VDD)
+    assert figures["start_ns"] == pytest.approx(3.0 + 4 * 2.4, abs=0.1)
+    assert figures["period_ns_code3"] == pytest.approx(2.4, rel=0.01)
     assert figures["period_ns_code0"] == pytest.approx(2.0, rel=0.01)
     assert figures["div_mhz_code0"] == pytest.approx(125.0, rel=0.02)
-    assert figures["start_ns"] == pytest.approx(3.0 + 8.0, abs=0.1)
-    assert "period_ns_code1" not in figures and "code_order_errors" not in figures
+    assert figures["code_order_errors"] == 0
+    assert "period_ns_code1" not in figures
+
+
+def test_osc_sign_off_bench_counts_code_0_slower_than_code_3():
+    figures = post.osc(osc_waves([2.0, 2.4], program=programs.osc), VDD)
+    assert figures["code_order_errors"] == 1
+    assert figures["start_ns"] == pytest.approx(3.0 + 4 * 2.0, abs=0.1)
 
 
 def test_osc_sign_off_bench_voids_the_four_code_run():
     with pytest.raises(VoidFigure):
-        post.osc(osc_waves([2.0, 2.1, 2.2, 2.3]), VDD)
+        post.osc(osc_waves([2.3, 2.2, 2.1, 2.0]), VDD)
+
+
+def test_osc_voids_a_loop_that_never_starts():
+    with pytest.raises(VoidFigure):
+        post.osc(osc_waves([2.4, 2.0], start_delay_ns=40.0, program=programs.osc), VDD)
 
 
 def test_osc_known_answer():
-    figures = post.osc_codes(osc_waves([2.0, 2.1, 2.2, 2.3]), VDD)
-    assert figures["period_ns_code0"] == pytest.approx(2.0, rel=0.01)
+    figures = post.osc_codes(osc_waves([2.3, 2.2, 2.1, 2.0]), VDD)
     assert figures["period_ns_code3"] == pytest.approx(2.3, rel=0.01)
+    assert figures["period_ns_code1"] == pytest.approx(2.1, rel=0.01)
+    assert figures["period_ns_code0"] == pytest.approx(2.0, rel=0.01)
     assert figures["div_mhz_code0"] == pytest.approx(125.0, rel=0.02)
-    assert figures["start_ns"] == pytest.approx(3.0 + 8.0, abs=0.1)
+    assert figures["start_ns"] == pytest.approx(3.0 + 4 * 2.3, abs=0.1)
     assert figures["code_order_errors"] == 0
 
 
 def test_osc_counts_a_code_out_of_order():
-    figures = post.osc_codes(osc_waves([2.0, 2.2, 2.1, 2.3]), VDD)
+    figures = post.osc_codes(osc_waves([2.3, 2.1, 2.2, 2.0]), VDD)
     assert figures["code_order_errors"] == 1
-    figures = post.osc_codes(osc_waves([2.3, 2.2, 2.1, 2.0]), VDD)
+    figures = post.osc_codes(osc_waves([2.0, 2.1, 2.2, 2.3]), VDD)
     assert figures["code_order_errors"] == 3
 
 
 def test_osc_voids_a_run_of_the_wrong_length():
-    waves = osc_waves([2.0, 2.1, 2.2, 2.3])
+    waves = osc_waves([2.3, 2.2, 2.1, 2.0])
     cut = waves.until(waves.end - 5e-9)
     with pytest.raises(VoidFigure):
         post.osc_codes(cut, VDD)

@@ -335,6 +335,12 @@ def modes_errors(waves, schedule, vdd):
         if waves.at("tmode", (fall - 0.2) * 1e-9) < level:
             errors += 1
 
+    # edges during an access start nothing of their own
+    for access in schedule.dropped:
+        start = access.clk_ns * 1e-9
+        if any(start < rise < start + ACCESS_START_NS * 1e-9 for rise, _ in busy):
+            errors += 1
+
     # every access: from a scheduled edge, a whole clock, outside test mode
     clocks = pulses(waves, "clki", level)
     for rise, fall in busy:

@@ -2,9 +2,9 @@
 
 from .stim import Program, Read, Schedule, WORD_MASK, checkerboard
 
-FUNCTION_PERIOD_NS = 5.0
+FUNCTION_PERIOD_NS = 5.5
 # the wake reset ends about 8.7 ns after PD falls at ss, 1.08 V, 85 C with the drawn core
-FUNCTION_WAKE_NS = 12.0
+FUNCTION_WAKE_NS = 10.0
 WAKE_SETTLE_NS = 10.0
 SLEEP_NS = 15.0
 
@@ -128,14 +128,15 @@ def standby():
     return schedule
 
 
-OSC_FIRST_WINDOW_NS = 22.0
-OSC_WINDOW_NS = 20.0
+OSC_START_WINDOW_NS = 21.0
+OSC_WINDOW_NS = 14.0
+OSC_CODES_WINDOW_NS = 20.0
 
 
-def osc(codes=(0,)):
-    """Test mode entered at code 0, then the trim code stepped up every window. The sign-off bench keeps
-    code 0 alone: its window holds the start-up and the fastest loop, which are all its rows read."""
-    program = Program(ACCESS_PERIOD_NS, trim=0)
+def osc(codes=(3, 0), window_ns=OSC_WINDOW_NS):
+    """Test mode entered at the heaviest trim code, whose window holds the start-up, then the code
+    stepped down window by window. The sign-off bench ends at code 0, the fastest loop."""
+    program = Program(ACCESS_PERIOD_NS, trim=codes[0])
     program.wake(WAKE_SETTLE_NS)
     schedule = program.schedule
     start = program.time_ns
@@ -144,7 +145,7 @@ def osc(codes=(0,)):
     schedule.windows = []
     begin = start
     for code in codes:
-        length = OSC_FIRST_WINDOW_NS if code == codes[0] else OSC_WINDOW_NS
+        length = OSC_START_WINDOW_NS if code == codes[0] else window_ns
         schedule.set(begin, TRIM0=code & 1, TRIM1=code >> 1)
         schedule.windows.append((code, begin, begin + length))
         begin += length
@@ -154,17 +155,20 @@ def osc(codes=(0,)):
 
 def osc_codes():
     """The loop at each of the four trim codes in turn, run while designing."""
-    return osc(codes=(0, 1, 2, 3))
+    return osc(codes=(3, 2, 1, 0), window_ns=OSC_CODES_WINDOW_NS)
 
 
 MODES_WORDS = {3: 0x1234, 5: 0xFFFF, 10: 0x3C5A, 12: 0x0000}
 MODES_WRITE = (12, 0xA5A5)
 MODES_TM_NS = 9.0
 MODES_EARLY_EDGE_NS = 0.6
-MODES_SHORT_CYCLE_NS = 2.0
+MODES_SHORT_CYCLE_NS = 2.3
 MODES_PD_AFTER_EDGE_NS = 0.9
 MODES_SLEEP_NS = 5.0
 MODES_TM_BEFORE_EDGE_NS = 0.1
+MODES_BUSY_WRITE = (5, 0x0F0F)
+MODES_BUSY_EDGE = (10, 0xC3C3)
+MODES_BUSY_EDGE_NS = 1.2
 
 
 def modes():
@@ -183,6 +187,7 @@ def modes():
     schedule.test_modes = []
     schedule.holds = []
     schedule.unstrobed = []
+    schedule.dropped = []
     program.wake(WAKE_SETTLE_NS)
 
     # reference read for the split, then Q set to all ones
@@ -243,6 +248,20 @@ def modes():
     program.time_ns = tm_fall + 2.0
     program.read(3)
     schedule.after_tm.append(schedule.reads[-1])
+
+    # a write edge while a write is busy; it must clock no register, so both words stay whole
+    address, word = MODES_BUSY_WRITE
+    first = program.write(address, word)
+    schedule.holds.append((first + period - 0.25, program.last_read))
+    address, word = MODES_BUSY_EDGE
+    second = first + MODES_BUSY_EDGE_NS
+    bits = {f"D{i}": (word >> i) & 1 for i in range(16)}
+    address_bits = {f"A{i}": (address >> i) & 1 for i in range(4)}
+    schedule.set((first + second) / 2, CLK=0, **address_bits, **bits)
+    schedule.set(second, CLK=1)
+    schedule.dropped.append(Read(second, address, word))
+    program.read(MODES_BUSY_WRITE[0])
+    program.read(MODES_BUSY_EDGE[0])
     return program.finish()
 
 
