@@ -134,7 +134,23 @@ C {lab_pin.sym} 220 1170 0 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 180 1200 0 0 {name=l98 lab=LOAD_C}
 C {lab_pin.sym} 220 1230 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 220 1200 0 0 {name=l100 lab=VSS}
+C {sym/pfet.sym} 440 1200 0 0 {name=MHA w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1170 0 0 {name=l101 lab=LOAD_A}
+C {lab_pin.sym} 420 1200 0 0 {name=l102 lab=T0}
+C {lab_pin.sym} 460 1230 0 0 {name=l103 lab=VDDP}
+C {lab_pin.sym} 460 1200 0 0 {name=l104 lab=VDDP}
+C {sym/pfet.sym} 680 1200 0 0 {name=MHB w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 1170 0 0 {name=l105 lab=LOAD_B}
+C {lab_pin.sym} 660 1200 0 0 {name=l106 lab=T1}
+C {lab_pin.sym} 700 1230 0 0 {name=l107 lab=VDDP}
+C {lab_pin.sym} 700 1200 0 0 {name=l108 lab=VDDP}
+C {sym/pfet.sym} 920 1200 0 0 {name=MHC w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 1170 0 0 {name=l109 lab=LOAD_C}
+C {lab_pin.sym} 900 1200 0 0 {name=l110 lab=T1}
+C {lab_pin.sym} 940 1230 0 0 {name=l111 lab=VDDP}
+C {lab_pin.sym} 940 1200 0 0 {name=l112 lab=VDDP}
 T {0.6u switches keep the unit inside the trip time} 160 120 0 0 0.2 0.2 {}
 T {four access junctions per unit track the cells} 640 120 0 0 0.2 0.2 {}
 T {gate capacitor of about 25 fF a unit, near the rest of RBL, so each code step adds a clear share of the discharge time; in inversion above the trip point} 640 320 0 0 0.2 0.2 {}
 T {two units on T1 match the T0 unit exactly} 880 320 0 0 0.2 0.2 {}
+T {hold a deselected unit at VDDP, so that switching it in draws no charge from RBL; 0.3u refills a unit from 0 V to 99% in 2.1 ns at ss, 1.08 V, 0 C} 400 1320 0 0 0.2 0.2 {}

@@ -955,11 +955,13 @@ set trim_junction_w 0.15
 set trim_junctions 4
 set trim_cap_w 2.0
 set trim_cap_l 1.5
+set trim_hold_w 0.3
 
 # switches first, next to the RBL edge, so that RBL carries little wire of its own
 set trim_n {}
 set trim_p {}
 set loads {}
+set holds {}
 foreach load {A B C} bit {T0 T1 T1} {
     lappend trim_n [list MS${load}N RBL $bit LOAD_$load $trim_switch_w 0.13]
     lappend trim_p [list MS${load}P RBL ${bit}_N LOAD_$load $trim_switch_w 0.13]
@@ -967,9 +969,10 @@ foreach load {A B C} bit {T0 T1 T1} {
         lappend loads [list MJ$load$k LOAD_$load VSS VSS $trim_junction_w 0.13]
     }
     lappend loads [list MC$load VSS LOAD_$load VSS $trim_cap_w $trim_cap_l]
+    lappend holds [list MH$load VDDP $bit LOAD_$load $trim_hold_w 0.13]
 }
 lappend trim_n {MI0N T0_N T0 VSS 0.3 0.13} {MI1N T1_N T1 VSS 0.3 0.13} {*}$loads
-lappend trim_p {MI0P T0_N T0 VDDP 0.45 0.13} {MI1P T1_N T1 VDDP 0.45 0.13}
+lappend trim_p {MI0P T0_N T0 VDDP 0.45 0.13} {MI1P T1_N T1 VDDP 0.45 0.13} {*}$holds
 row_cell trim_load {RBL T0 T1 VDDP VSS} VSS VDDP $trim_n $trim_p {RBL}
 
 # RBL precharge device of the replica column

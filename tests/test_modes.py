@@ -15,8 +15,12 @@ def pulse_train(time, spans):
     return signal
 
 
+def trim_step(schedule):
+    return schedule.levels()["TRIM0"][-1][0]
+
+
 def modes_waves(schedule, split=0.5, after_split=None, q_after_tm=0, drop_write=False,
-                extra_busy=(), clock_width=1.0, end_ns=None):
+                extra_busy=(), clock_width=1.0, end_ns=None, trim_split=None, q_at_step=None):
     """A clean run of the modes schedule, with one fault at a time switched in."""
     end = schedule.end_ns if end_ns is None else end_ns
     time = np.arange(0.0, end * 1e-9 + STEP / 2, STEP)
@@ -38,6 +42,8 @@ def modes_waves(schedule, split=0.5, after_split=None, q_after_tm=0, drop_write=
             amount = split
             if after_split is not None and access in schedule.after_tm:
                 amount = after_split
+            if trim_split is not None and access in schedule.after_trim:
+                amount = trim_split
             inside = (time >= (edge + 0.5) * 1e-9) & (time < (edge + 2.0) * 1e-9)
             if (access.expected >> column) & 1:
                 low = np.where(inside, VDD - amount, low)
@@ -50,12 +56,14 @@ def modes_waves(schedule, split=0.5, after_split=None, q_after_tm=0, drop_write=
     write = schedule.writes[0]
     events = [(a.clk_ns + 1.5, schedule.preset[a.address] if drop_write and a.address == write.address
                and a.clk_ns > write.clk_ns else a.expected) for a in schedule.reads]
-    events += [(edge - 2.25 + 1.5, word) for edge, word in schedule.holds]
+    events += [(a.clk_ns + 1.5, a.expected) for a in schedule.unstrobed]
     for rise, fall in schedule.test_modes:
         events.append((rise + 0.3, 0))
         events.append((fall + 0.3, q_after_tm))
     for rise, fall in schedule.sleeps:
         events.append((rise, 0))
+    if q_at_step is not None:
+        events.append((trim_step(schedule) + 0.8, q_at_step))
     events.sort()
     for bit in range(16):
         level = np.zeros_like(time)
@@ -107,6 +115,41 @@ def test_modes_judges_the_split_after_test_mode_against_the_reference(schedule):
     short = modes_waves(schedule, split=0.5, after_split=0.25)
     assert measures.modes_errors(short, schedule, VDD) == len(schedule.after_tm)
     long = modes_waves(schedule, split=0.25, after_split=0.5)
+    assert measures.modes_errors(long, schedule, VDD) == 0
+
+
+def trim_code(levels, time_ns):
+    bits = [[level for when, level in levels[pin] if when <= time_ns][-1] for pin in ("TRIM0", "TRIM1")]
+    return bits[0] + 2 * bits[1]
+
+
+def test_modes_steps_trim_from_0_to_3_between_a_read_and_its_hold_check(schedule):
+    levels = schedule.levels()
+    step = trim_step(schedule)
+    assert levels["TRIM1"][-1][0] == step
+    before = [access for access in schedule.reads if access.clk_ns < step][-1]
+    read = schedule.after_trim[0]
+    assert trim_code(levels, before.clk_ns) == 0
+    assert trim_code(levels, step - 0.01) == 0
+    assert trim_code(levels, step) == 3
+    assert step - before.clk_ns == 7.0
+    assert read.clk_ns - step == 0.5
+    assert (step + 1.25, before.expected) in schedule.holds
+    assert read.expected != before.expected
+
+
+def test_modes_counts_q_noise_at_the_trim_step(schedule):
+    # offset on equal bitlines puts 0xffff on Q; the hold check finds the 8 bits where 0x3c5a is 0
+    waves = modes_waves(schedule, q_at_step=0xFFFF)
+    assert measures.modes_errors(waves, schedule, VDD) == 8
+    waves = modes_waves(schedule, q_at_step=0x0000)
+    assert measures.modes_errors(waves, schedule, VDD) == 8
+
+
+def test_modes_judges_the_split_after_the_trim_step_against_the_reference(schedule):
+    short = modes_waves(schedule, split=0.5, trim_split=0.25)
+    assert measures.modes_errors(short, schedule, VDD) == len(schedule.after_trim)
+    long = modes_waves(schedule, split=0.25, trim_split=0.5)
     assert measures.modes_errors(long, schedule, VDD) == 0
 
 

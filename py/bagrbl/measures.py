@@ -307,8 +307,8 @@ def modes_errors(waves, schedule, vdd):
         raise VoidFigure(f"the reference read at {reference.clk_ns} ns gave no split")
     least = MODES_SPLIT_FRACTION * normal
 
-    # reads after test mode: full split
-    for access in schedule.after_tm:
+    # reads after test mode or a trim step: full split
+    for access in schedule.after_tm + schedule.after_trim:
         start = access.clk_ns * 1e-9
         split = access_split(waves, start, start + period * 1e-9, access.expected, vdd)
         if split is None or split < least:

@@ -165,11 +165,14 @@ MODES_SHORT_CYCLE_NS = 2.0
 MODES_PD_AFTER_EDGE_NS = 0.9
 MODES_SLEEP_NS = 5.0
 MODES_TM_BEFORE_EDGE_NS = 0.1
+MODES_TRIM_LEAD_NS = 0.5
+MODES_TRIM_HOLD_NS = 0.75
 
 
 def modes():
     """Mode changes at awkward moments: Q after test mode, an edge right after test mode, PD against a
-    pending access, TM just ahead of an edge. Each check is listed on the schedule for the post-processing."""
+    pending access, TM just ahead of an edge, TRIM stepped while awake. Each check is listed on the
+    schedule for the post-processing."""
     program = Program(ACCESS_PERIOD_NS)
     for address, word in MODES_WORDS.items():
         program.preset(address, word)
@@ -183,6 +186,7 @@ def modes():
     schedule.test_modes = []
     schedule.holds = []
     schedule.unstrobed = []
+    schedule.after_trim = []
     program.wake(WAKE_SETTLE_NS)
 
     # reference read for the split, then Q set to all ones
@@ -243,6 +247,17 @@ def modes():
     program.time_ns = tm_fall + 2.0
     program.read(3)
     schedule.after_tm.append(schedule.reads[-1])
+
+    # TRIM from code 0 to 3 while idle after a read, just ahead of the next edge; Q is checked after
+    # the step but before that read's se
+    schedule.set(program.time_ns, TRIM0=0, TRIM1=0)
+    program.read(10)
+    program.wait(half)
+    step = program.time_ns + half - MODES_TRIM_LEAD_NS
+    schedule.set(step, TRIM0=1, TRIM1=1)
+    edge = program.read(3)
+    schedule.holds.append((edge + MODES_TRIM_HOLD_NS, MODES_WORDS[10]))
+    schedule.after_trim.append(schedule.reads[-1])
     return program.finish()
 
 
