@@ -75,6 +75,7 @@ C {lab_pin.sym} 1000 490 0 0 {name=l45 lab=main_gate}
 C {lab_pin.sym} 960 520 0 0 {name=l46 lab=vddp_ok}
 C {lab_pin.sym} 1000 550 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 1000 520 0 0 {name=l48 lab=VDD}
+T {a wider pull-up only adds its gate charge to the VDD peak at sleep entry} 160 840 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 200 780 0 0 {name=MP6 w=2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 750 0 0 {name=l49 lab=main_gate}
 C {lab_pin.sym} 180 780 0 0 {name=l50 lab=sleep_n}
@@ -97,14 +98,14 @@ C {lab_pin.sym} 1000 750 0 0 {name=l61 lab=pre_gate_n}
 C {lab_pin.sym} 960 780 0 0 {name=l62 lab=pre_gate}
 C {lab_pin.sym} 1000 810 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 1000 780 0 0 {name=l64 lab=VDD}
-T {pull-down gate is on only with both header stages off} 160 1100 0 0 0.2 0.2 {}
+T {pull-down gate rises only after both stages are off, and falls as soon as sleep_n rises} 160 1100 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 200 1040 0 0 {name=MP9 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1010 0 0 {name=l65 lab=nor_stack}
 C {lab_pin.sym} 180 1040 0 0 {name=l66 lab=sleep_n}
 C {lab_pin.sym} 220 1070 0 0 {name=l67 lab=VDD}
 C {lab_pin.sym} 220 1040 0 0 {name=l68 lab=VDD}
 C {sym/pfet.sym} 460 1040 0 0 {name=MP10 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1010 0 0 {name=l69 lab=pulldown_gate}
+C {lab_pin.sym} 480 1010 0 0 {name=l69 lab=nor_mid}
 C {lab_pin.sym} 440 1040 0 0 {name=l70 lab=pre_gate_n}
 C {lab_pin.sym} 480 1070 0 0 {name=l71 lab=nor_stack}
 C {lab_pin.sym} 480 1040 0 0 {name=l72 lab=VDD}
@@ -130,3 +131,24 @@ C {lab_pin.sym} 480 1270 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 440 1300 0 0 {name=l86 lab=VDDP}
 C {lab_pin.sym} 480 1330 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 480 1300 0 0 {name=l88 lab=VSS}
+T {main stage off detector, whose weak pull-down lets main_on fall only once main_gate is within about 0.3 V of VDD. Both stay small because load on main_gate slows the wake ramp} 160 1620 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 200 1560 0 0 {name=MP11 w=0.5u l=0.15u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1530 0 0 {name=l89 lab=main_on}
+C {lab_pin.sym} 180 1560 0 0 {name=l90 lab=main_gate}
+C {lab_pin.sym} 220 1590 0 0 {name=l91 lab=VDD}
+C {lab_pin.sym} 220 1560 0 0 {name=l92 lab=VDD}
+C {sym/nfet.sym} 460 1560 0 0 {name=MN12 w=0.15u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1530 0 0 {name=l93 lab=main_on}
+C {lab_pin.sym} 440 1560 0 0 {name=l94 lab=main_gate}
+C {lab_pin.sym} 480 1590 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 480 1560 0 0 {name=l96 lab=VSS}
+C {sym/pfet.sym} 720 1560 0 0 {name=MP12 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1530 0 0 {name=l97 lab=pulldown_gate}
+C {lab_pin.sym} 700 1560 0 0 {name=l98 lab=main_on}
+C {lab_pin.sym} 740 1590 0 0 {name=l99 lab=nor_mid}
+C {lab_pin.sym} 740 1560 0 0 {name=l100 lab=VDD}
+C {sym/nfet.sym} 980 1560 0 0 {name=MN13 w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 1530 0 0 {name=l101 lab=pulldown_gate}
+C {lab_pin.sym} 960 1560 0 0 {name=l102 lab=main_on}
+C {lab_pin.sym} 1000 1590 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 1000 1560 0 0 {name=l104 lab=VSS}

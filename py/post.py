@@ -64,12 +64,21 @@ def energy(waves, vdd):
     return {"read_pj": joules / len(schedule.reads) * 1e12}
 
 
+# the header's pull-down turns on within about 1.5 ns of PD rising at every corner
+SLEEP_PEAK_NS = 4.0
+
+
 def wake(waves, vdd):
     schedule = ends_with(waves, programs.wake())
     release = schedule.release_ns * 1e-9
+    entry_ns = schedule.sleeps[-1][0]
+    entry = waves.crossing("pd", vdd / 2, (entry_ns - 1.0) * 1e-9, (entry_ns + 1.0) * 1e-9)
+    if entry is None:
+        raise VoidFigure("PD did not rise at the sleep entry")
     return {
         "wake_ns": measures.wake_time(waves, schedule.release_ns, programs.WAKE_WORD, vdd, schedule.end_ns),
         "peak_ma": measures.peak_current(waves, "ivdd", release, release + programs.WAKE_SETTLE_NS * 1e-9) * 1e3,
+        "sleep_peak_ma": measures.peak_current(waves, "ivdd", entry, entry + SLEEP_PEAK_NS * 1e-9) * 1e3,
     }
 
 
