@@ -102,10 +102,10 @@ T {pull-down gate rises only after both stages are off, and falls as soon as sle
 C {sym/pfet.sym} 200 1040 0 0 {name=MP9 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1010 0 0 {name=l65 lab=nor_stack}
 C {lab_pin.sym} 180 1040 0 0 {name=l66 lab=sleep_n}
-C {lab_pin.sym} 220 1070 0 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 220 1070 0 0 {name=l67 lab=nor_top}
 C {lab_pin.sym} 220 1040 0 0 {name=l68 lab=VDD}
 C {sym/pfet.sym} 460 1040 0 0 {name=MP10 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1010 0 0 {name=l69 lab=nor_mid}
+C {lab_pin.sym} 480 1010 0 0 {name=l69 lab=pulldown_gate}
 C {lab_pin.sym} 440 1040 0 0 {name=l70 lab=pre_gate_n}
 C {lab_pin.sym} 480 1070 0 0 {name=l71 lab=nor_stack}
 C {lab_pin.sym} 480 1040 0 0 {name=l72 lab=VDD}
@@ -142,10 +142,11 @@ C {lab_pin.sym} 480 1530 0 0 {name=l93 lab=main_on}
 C {lab_pin.sym} 440 1560 0 0 {name=l94 lab=main_gate}
 C {lab_pin.sym} 480 1590 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 480 1560 0 0 {name=l96 lab=VSS}
+T {at the supply end of the nor stack, so sleep_n clears pulldown_gate as fast as before} 680 1620 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 720 1560 0 0 {name=MP12 w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 1530 0 0 {name=l97 lab=pulldown_gate}
+C {lab_pin.sym} 740 1530 0 0 {name=l97 lab=nor_top}
 C {lab_pin.sym} 700 1560 0 0 {name=l98 lab=main_on}
-C {lab_pin.sym} 740 1590 0 0 {name=l99 lab=nor_mid}
+C {lab_pin.sym} 740 1590 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 740 1560 0 0 {name=l100 lab=VDD}
 C {sym/nfet.sym} 980 1560 0 0 {name=MN13 w=0.3u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 1530 0 0 {name=l101 lab=pulldown_gate}
