@@ -22,7 +22,8 @@ xb s_clk s_pd s_tm s_we s_trim0 s_trim1 s_a0 s_a1 s_a2 s_a3
 
 * klu: the same steps and access time as the default solver on the read bench (tt, 1.08 V, 0 C), 12% less CPU
 .option method=gear reltol=2e-3 klu
-.tran 20p {tstop} uic
+* 35 ps against 20 ps: 42% fewer steps, and start-up and periods up to 0.96% longer at tt and ss, 1.08 V
+.tran 35p {tstop} uic
 .save v(clk) v(tm) v(xb.xm.div) v(xb.xm.rwl)
 
 .control

@@ -13,7 +13,7 @@ C {opin.sym} 0 -460 0 0 {name=p4 lab=BUSY}
 C {opin.sym} 0 -440 0 0 {name=p5 lab=GORST_N}
 C {iopin.sym} 0 -420 0 0 {name=p6 lab=VDDP}
 C {iopin.sym} 0 -400 0 0 {name=p7 lab=VSS}
-T {nor3: q = not(DONE or RST or qb)} 180 -480 0 0 0.2 0.2 {}
+T {nor4: q = not(DONE or RST or TMODE or qb)} 180 -480 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 200 -400 0 0 {name=MP1 w=0.9u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=VDDP}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=RST}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 180 -300 0 0 {name=l6 lab=DONE}
 C {lab_pin.sym} 220 -270 0 0 {name=l7 lab=n2}
 C {lab_pin.sym} 220 -300 0 0 {name=l8 lab=VDDP}
 C {sym/pfet.sym} 200 -200 0 0 {name=MP3 w=0.9u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -230 0 0 {name=l9 lab=n2}
+C {lab_pin.sym} 220 -230 0 0 {name=l9 lab=n7}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=qb}
 C {lab_pin.sym} 220 -170 0 0 {name=l11 lab=q}
 C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=VDDP}
@@ -119,3 +119,14 @@ C {lab_pin.sym} 1780 300 0 0 {name=l78 lab=TMODE}
 C {lab_pin.sym} 1820 330 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 1820 300 0 0 {name=l80 lab=VSS}
 T {same sizes as the other two inputs} 1580 360 0 0 0.2 0.2 {}
+T {TMODE also holds q reset: when test mode is entered just after an edge was taken, the edge's GO cannot start an access in test mode} 160 420 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 200 520 0 0 {name=MP11 w=0.9u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 490 0 0 {name=l81 lab=n2}
+C {lab_pin.sym} 180 520 0 0 {name=l82 lab=TMODE}
+C {lab_pin.sym} 220 550 0 0 {name=l83 lab=n7}
+C {lab_pin.sym} 220 520 0 0 {name=l84 lab=VDDP}
+C {sym/nfet.sym} 460 520 0 0 {name=MN11 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 490 0 0 {name=l85 lab=q}
+C {lab_pin.sym} 440 520 0 0 {name=l86 lab=TMODE}
+C {lab_pin.sym} 480 550 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 480 520 0 0 {name=l88 lab=VSS}

@@ -16,7 +16,7 @@ C {opin.sym} 0 -460 0 0 {name=p4 lab=CLKI}
 C {opin.sym} 0 -440 0 0 {name=p5 lab=REQ}
 C {iopin.sym} 0 -420 0 0 {name=p6 lab=VDDP}
 C {iopin.sym} 0 -400 0 0 {name=p7 lab=VSS}
-T {disarm nor4 of RST, TMODE, the recovery hold and BUSY} 180 -380 0 0 0.2 0.2 {}
+T {disarm nor3 of RST, TMODE and the recovery hold} 180 -380 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 200 -300 0 0 {name=MP1 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l1 lab=VDDP}
 C {lab_pin.sym} 180 -300 0 0 {name=l2 lab=RST}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l21 lab=clk_n}
 C {lab_pin.sym} 380 0 0 0 {name=l22 lab=CLK}
 C {lab_pin.sym} 420 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l24 lab=VSS}
-T {oai21 arm latch: armed_n = not((clk_n or armed) and dis_n)} 580 -380 0 0 0.2 0.2 {}
+T {arm latch: armed_n = not(dis_n and ((clk_n and busy_n) or (armed and CLK))), transparent while CLK is low} 580 -380 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 600 -300 0 0 {name=MP4 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l25 lab=VDDP}
 C {lab_pin.sym} 580 -300 0 0 {name=l26 lab=clk_n}
@@ -67,12 +67,12 @@ C {lab_pin.sym} 820 -300 0 0 {name=l36 lab=VDDP}
 C {sym/nfet.sym} 600 0 0 0 {name=MN4 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l37 lab=armed_n}
 C {lab_pin.sym} 580 0 0 0 {name=l38 lab=clk_n}
-C {lab_pin.sym} 620 30 0 0 {name=l39 lab=n3}
+C {lab_pin.sym} 620 30 0 0 {name=l39 lab=n11}
 C {lab_pin.sym} 620 0 0 0 {name=l40 lab=VSS}
 C {sym/nfet.sym} 800 0 0 0 {name=MN5 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l41 lab=armed_n}
 C {lab_pin.sym} 780 0 0 0 {name=l42 lab=armed}
-C {lab_pin.sym} 820 30 0 0 {name=l43 lab=n3}
+C {lab_pin.sym} 820 30 0 0 {name=l43 lab=n12}
 C {lab_pin.sym} 820 0 0 0 {name=l44 lab=VSS}
 C {sym/nfet.sym} 700 100 0 0 {name=MN6 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 0 {name=l45 lab=n3}
@@ -187,14 +187,14 @@ C {lab_pin.sym} 2820 0 0 0 {name=l128 lab=VSS}
 C {sym/pfet.sym} 200 400 0 0 {name=MP17 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l129 lab=n6}
 C {lab_pin.sym} 180 400 0 0 {name=l130 lab=hold}
-C {lab_pin.sym} 220 430 0 0 {name=l131 lab=n10}
+C {lab_pin.sym} 220 430 0 0 {name=l131 lab=dis_n}
 C {lab_pin.sym} 220 400 0 0 {name=l132 lab=VDDP}
 C {sym/nfet.sym} 460 400 0 0 {name=MN17 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 370 0 0 {name=l133 lab=dis_n}
 C {lab_pin.sym} 440 400 0 0 {name=l134 lab=hold}
 C {lab_pin.sym} 480 430 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 480 400 0 0 {name=l136 lab=VSS}
-T {third and fourth inputs of the disarm nor, same sizes as the first two; arming is never the critical edge} 160 320 0 0 0.2 0.2 {}
+T {third input of the disarm nor, same sizes as the first two; arming is never the critical edge} 160 320 0 0 0.2 0.2 {}
 T {recovery hold: set by TMODE, cleared once RBLOK is high and RWL is low, so no read starts on a part-discharged RBL after test mode} 160 600 0 0 0.2 0.2 {}
 T {minimum sizes throughout: the hold falls within a few hundred ps and only gates re-arming} 160 630 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 200 700 0 0 {name=MN18 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
@@ -257,14 +257,34 @@ C {lab_pin.sym} 1520 930 0 0 {name=l181 lab=hold}
 C {lab_pin.sym} 1480 960 0 0 {name=l182 lab=hold_n}
 C {lab_pin.sym} 1520 990 0 0 {name=l183 lab=VDDP}
 C {lab_pin.sym} 1520 960 0 0 {name=l184 lab=VDDP}
-T {BUSY disarms: an edge during an access must not clock the address and write-enable registers} 160 1100 0 0 0.2 0.2 {}
+T {BUSY disarms the latch at the next CLK low, so no edge during an access clocks the registers, and the register clock is not cut short} 160 1100 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 200 1200 0 0 {name=MP24 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1170 0 0 {name=l185 lab=n10}
+C {lab_pin.sym} 220 1170 0 0 {name=l185 lab=busy_n}
 C {lab_pin.sym} 180 1200 0 0 {name=l186 lab=BUSY}
-C {lab_pin.sym} 220 1230 0 0 {name=l187 lab=dis_n}
+C {lab_pin.sym} 220 1230 0 0 {name=l187 lab=VDDP}
 C {lab_pin.sym} 220 1200 0 0 {name=l188 lab=VDDP}
 C {sym/nfet.sym} 460 1200 0 0 {name=MN24 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1170 0 0 {name=l189 lab=dis_n}
+C {lab_pin.sym} 480 1170 0 0 {name=l189 lab=busy_n}
 C {lab_pin.sym} 440 1200 0 0 {name=l190 lab=BUSY}
 C {lab_pin.sym} 480 1230 0 0 {name=l191 lab=VSS}
 C {lab_pin.sym} 480 1200 0 0 {name=l192 lab=VSS}
+C {sym/pfet.sym} 720 1200 0 0 {name=MP25 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1170 0 0 {name=l193 lab=n2}
+C {lab_pin.sym} 700 1200 0 0 {name=l194 lab=busy_n}
+C {lab_pin.sym} 740 1230 0 0 {name=l195 lab=VDDP}
+C {lab_pin.sym} 740 1200 0 0 {name=l196 lab=VDDP}
+C {sym/pfet.sym} 980 1200 0 0 {name=MP26 w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 1170 0 0 {name=l197 lab=armed_n}
+C {lab_pin.sym} 960 1200 0 0 {name=l198 lab=CLK}
+C {lab_pin.sym} 1000 1230 0 0 {name=l199 lab=n2}
+C {lab_pin.sym} 1000 1200 0 0 {name=l200 lab=VDDP}
+C {sym/nfet.sym} 1240 1200 0 0 {name=MN25 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1170 0 0 {name=l201 lab=n11}
+C {lab_pin.sym} 1220 1200 0 0 {name=l202 lab=busy_n}
+C {lab_pin.sym} 1260 1230 0 0 {name=l203 lab=n3}
+C {lab_pin.sym} 1260 1200 0 0 {name=l204 lab=VSS}
+C {sym/nfet.sym} 1500 1200 0 0 {name=MN26 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 0 {name=l205 lab=n12}
+C {lab_pin.sym} 1480 1200 0 0 {name=l206 lab=CLK}
+C {lab_pin.sym} 1520 1230 0 0 {name=l207 lab=n3}
+C {lab_pin.sym} 1520 1200 0 0 {name=l208 lab=VSS}

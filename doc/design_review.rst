@@ -268,3 +268,75 @@ Repairs from the first waveforms
      - minor
      - The case's second edge moved from 1.8 to 2.0 ns after the first, and PD from 0.85 to 0.9 ns after it, so that PD still rises between the end of REQ and BUSY.
      - ``benches/modes.sp``
+
+Review of the drawn macro
+-------------------------
+
+A reading of the leaf netlists and SPICE levels of the drawn macro, with runs of the osc, read, split, wake
+and function benches, gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - Test-mode start-up at ss, 1.08 V, 0 C: 19.33 ns at code 0, 21.72 ns at code 2 and over 22 ns at
+       code 3, against 20 ns, while the osc bench read code 0 alone.
+     - serious
+     - The RBLOK detector's input stack is 0.9 um, so it flips at about 0.65 of VDDP instead of waiting
+       for RBL to creep to 0.97 of VDDP; the trip stage's pull-down is 0.6 um; the RPRE_N, PRE_RING, ring
+       latch and RING buffer paths were widened, and PRE_RING is held low outside test mode to keep the
+       read energy. Start-up at code 3 is 17.98 ns at ss, 0 C.
+     - ``benches/osc.sp``: test mode entered at code 3 (``start_ns``), then code 0; periods at both
+       codes and ``code_order_errors`` at every corner
+   * - 34
+     - A write ended (DONE low) 5.61 ns after its clock edge at ss, 1.08 V, 0 C and code 2, 5.70 ns at
+       code 3, past the 5.0 ns cycle, so a read after a write waited in the access latch and the
+       function bench's result turned on a 2% timing shift.
+     - serious
+     - A write's wordlines end on WSTOP, two gates after the write-end delay, instead of through BUSY and
+       the wordline enable; the write-end delay is two stages; the trip and DONE release faster. A write
+       now ends at 4.90 ns and a read at 4.56 ns (code 3), and the shortest cycle is 5.5 ns, 12% over the
+       slower.
+     - CLK to DONE low probed at ss, 1.08 V, 0 C at codes 2 and 3; ``benches/function.sp`` at 5.5 ns
+   * - 35
+     - A clock edge while an access was busy still clocked the address and write-enable registers, so an
+       edge during a write moved the wordline while WEN was high.
+     - moderate
+     - BUSY disarms the edge detector's latch while CLK is low, so an edge during an access is ignored
+       and the register clock of the access itself runs to CLK's fall.
+     - ``benches/modes.sp``: a write edge 1.2 ns into a write must start nothing; before the fix the
+       run wrote the edge's data into its word (12 wrong bits)
+   * - 36
+     - The header's VDDP pull-down turned on while the 120 um main stage was still turning off, so VDD
+       crowbarred into it at every sleep entry (1.44 mA above the rest at ff, 1.32 V, 0 C).
+     - moderate
+     - A detector on the main stage's gate, with a weak pull-down, is a third input of the pull-down's
+       NOR, so the pull-down waits until the main stage is off. The crowbar is 0.27 mA.
+     - ``benches/wake.sp`` prints ``sleep_peak_ma`` beside ``peak_ma``
+   * - 37
+     - A deselected trim unit's node floats down, so switching it in while awake takes charge from RBL.
+     - moderate
+     - A 0.3 um PMOS holds each deselected unit at VDDP. A scratch run of the extracted replica column and
+       SE generator with the units started at 0 V gave RWL to se of 0.151 ns against 0.284 ns at tt when
+       the step met a read's start, and 0.284 to 0.286 ns with the held units.
+     - ``benches/modes.sp``: TRIM from code 0 to 3 while idle, Q held and the next read's split; this
+       case gave no error on the old trim load either, because the bench's units have not leaked
+   * - 38
+     - With the detector disarmed while BUSY is high, the modes bench's short-cycle write edge, 30 ps after
+       the read's BUSY fell, was ignored and the word never written.
+     - minor
+     - The case's second edge moved from 2.0 to 2.3 ns after the first.
+     - ``benches/modes.sp``
+   * - 39
+     - TM rising 0.1 ns ahead of a read edge set TMODE 0.08 ns after the edge was taken, and the dummy
+       register's output started an access inside test mode; the modes result flipped with the solver
+       options.
+     - moderate
+     - BUSY disarms the edge detector only while CLK is low, and TMODE holds the access latch reset.
+     - ``benches/modes.sp``: TM 0.1 ns ahead of a read edge

@@ -300,3 +300,100 @@ the code-0 window and the four-code run became the osc_codes bench outside CI; K
 the split run ends 4 ns after its second edge. The clean-clone run of 6458af1 took 108 minutes (852
 run-folder minutes) with every figure unchanged. The function bench is left as it was (function_time in
 ``signoff/pending``).
+
+Test loop start-up over its limit at the heavier codes
+------------------------------------------------------
+
+At ss, 1.08 V, 0 C the loop started within 20 ns only at code 0 (19.33 ns), and its period was 5.10 ns at
+code 3. A probe of that run showed RBL back at 0.88 V (0.81 of VDDP) 0.3 ns after RPRE_N fell, then
+creeping, and the RBLOK detector flipped only at 1.05 V, 1.6 ns after RPRE_N fell, though its DC
+threshold is 0.76 V. Its 1.5 um feedback device held the node between the 0.45 um input devices near
+0.4 V while RBL coupled the output above VDDP, so the input stack gained too slowly on the slow end of
+the restore. The trip stage's 0.3 um pull-down likewise released TRIP and se only as RBL neared the rail.
+
+The detector's input stack is now 0.9 um (rising threshold about 0.65 of VDDP at every corner, still
+above the trip stage's 0.54 to 0.61), the trip stage's pull-down 0.6 um, and the RPRE_N driver, the PRE
+inverter, the PRE_RING pull-down on RBLOK, the ring's set stack (1.2 um, RPRE_N next to the output), its
+reset device (1.2 um), the RING buffers and the TMODE_N inverter were widened. The osc bench at ss, 1.08 V,
+0 C (``signoff sim signoff/bagrbl.toml osc --corner ss --at vdd=1.08 --at temp=0``, drawn core) gave a
+period of 4.21 ns at code 3 and a start-up of 19.38 ns after the detector and trip changes, 3.92 ns and
+18.18 ns after the path widening, and 3.90 ns and 17.98 ns with the final circuit, with 3.58 ns at code 0.
+The restore no longer waits on the trim units' switches, so the period now differs by only 0.32 ns
+between codes 3 and 0 (0.88 ns before).
+
+Write ending at the cycle
+-------------------------
+
+Probes of the read bench at ss, 1.08 V, 0 C, with a write and a read in turn at 5 ns, gave CLK to DONE low
+of 5.61 ns for a write and 4.71 ns for a read at code 2 (5.70 ns for a write at code 3) on the committed
+circuit. A write kept its wordlines, the replica's included, until BUSY fell and the wordline enable had
+run through the predecoder, so RBL fell to 0 V and precharge started 0.86 ns later than in a read. A write
+now ends its wordlines at the row drivers on WSTOP, a NOR of done_n, the write enable and TMODE inside the
+write-end delay, which is two stages instead of four, and the TRIP pull-up of done_n is 0.9 um. The same
+probes then gave 4.85 ns for a write and 4.48 ns for a read at code 2, 4.90 and 4.56 ns at code 3, with the
+wordline of a write on for 1.59 ns against the 0.14 ns its cell takes to flip. The shortest cycle is now
+5.5 ns.
+
+Read energy of the loop repairs
+-------------------------------
+
+The loop and restore changes first raised the read energy at tt, 1.2 V (``signoff sim signoff/bagrbl.toml
+energy --corner tt``) from 2.985 to 3.055 pJ, and 3.033 pJ with the PRE_N and DONE paths also widened.
+Copies of that circuit with one group undone gave 3.012 pJ without the wider DONE gate (21 fJ), 3.020 pJ
+without the widened SE generator paths (13 fJ) and 3.029 pJ without WSTOP (4 fJ). The DONE gate went back
+to its sizes but for its TRIP pull-up, the register clock buffer became a buf_4, and PRE_RING is held low
+outside test mode, because it followed RWL and RBLOK on every read: 2.952 pJ, against 2.973 pJ without the
+hold, which cost 0.5 ns of start-up at code 3. The final circuit gave 2.945 pJ.
+
+Edge during a write
+-------------------
+
+The edge detector disarmed only on RST, TMODE and the recovery hold, so every CLK edge while armed clocked
+the address and write-enable registers. The new modes case puts a write edge 1.2 ns into a write to word 5.
+On the circuit before the fix (``signoff sim signoff/bagrbl.toml modes --corner tt``) word 10 read back as
+the dropped edge's data, 0xc3c3 instead of 0x3c5a (12 wrong bits), and word 5 as written. BUSY is now a
+fourth input of the disarm NOR, and the same case gave 0.
+
+Short-cycle modes case after the BUSY disarm
+--------------------------------------------
+
+With the BUSY disarm the modes bench gave 8 errors: the short-cycle case's write edge came 30 ps after the
+read's BUSY fell, before the detector had re-armed, so the write was ignored and word 12 read 0x0000. The
+edge now comes 2.3 ns after the read's edge, and the bench gave 0.
+
+Trim units charged from RBL
+---------------------------
+
+A deselected trim unit floated, so switching it in shared its charge with RBL. In the modes bench the
+deselected nodes were still at 0.22 to 0.76 V when TRIM stepped, and an idle step from code 0 to 3 gave no
+error on the old trim load. Scratch runs of the extracted replica column and SE generator alone, idle with
+precharge on and the units started at 0 V, took RBL down to 1.02 V at tt and 0.94 V at sf, 85 C, above
+the trip. A step that met a read's start (0 ns before precharge turned off) shortened RWL to se from
+0.284 to 0.151 ns at tt and from 0.49 to 0.293 ns at ss. A 0.3 um PMOS now holds each deselected unit at
+VDDP (0 V to 99% in 2.1 ns at ss), and the same runs gave 0.284 to 0.286 ns at tt and 0.487 to 0.491 ns at
+ss.
+
+Header crowbar at sleep entry
+-----------------------------
+
+The header's VDDP pull-down was gated by the first stage alone, so at sleep entry it turned on while the
+120 um main stage was still turning off through its 2 um pull-up. The wake bench at ff, 1.32 V showed a
+crowbar hump of 1.44 mA at 0 C and 1.39 mA at 85 C. A detector on the main stage's gate (0.5/0.15 um
+PMOS, 0.15/0.5 um NMOS) is now a third input of the pull-down's NOR, so the pull-down waits until the
+gate is within 0.1 to 0.27 V of VDD. The hump is 0.27 and 0.25 mA, and VDDP is below 0.1 V 2.55 ns after
+PD rises at ff, 0 C (2.21 ns before) and 4.60 ns at ss, 0 C. ``sleep_peak_ma`` moves little (1.52 to
+1.50 mA at ff, 0 C), because the largest current after PD is an earlier bump from the always-on block's
+outputs and the header's gates. A wider main-stage pull-up raised that bump and was not kept. Wake time is
+unchanged and the whole macro asleep at ff, 1.32 V, 85 C draws 859 nA (857 nA before).
+
+Test mode racing an edge after the BUSY disarm
+----------------------------------------------
+
+The first BUSY disarm was a fourth input of the detector's disarm NOR, so it cut the register clock as
+soon as BUSY rose. With the merged header and trim load the modes bench at tt then gave 1 error: in the
+case of TM 0.1 ns ahead of a read edge, TMODE rose 0.08 ns after CLKI, cut it to 0.48 ns, and the dummy
+register had already taken the edge, so BUSY rose inside test mode. The same circuit gave 0 with trtol=20,
+so the case rested on a few tens of picoseconds. BUSY now disarms the detector's latch only while CLK is low
+(the register clock is never cut by it), and TMODE also holds the access latch reset, so an edge taken just
+before test mode is entered starts no access. The modes bench then gave 0, with the racing edge's clock cut
+to 0.48 ns and no BUSY pulse.

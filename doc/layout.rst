@@ -50,20 +50,20 @@ its terminals, to shorten the rises and drops.
      - 10.4
      - 2.1
    * - ``trim_load``
-     - 25
+     - 28
      - 33.66 x 9.05
      - 305
-     - 37
+     - 42
    * - ``se_gen``
-     - 66
-     - 26.5 x 25.37
-     - 672
-     - 84
+     - 68
+     - 27.42 x 28.11
+     - 771
+     - 94
    * - ``replica_col``
-     - 122
+     - 125
      - 41.44 x 41.66
      - 1726
-     - 78
+     - 84
 
 The wiring column is the capacitance that Magic extracts for the cell alone.
 

@@ -6,7 +6,7 @@ FUNCTION_PERIOD_NS = 5.5
 # the wake reset ends about 8.7 ns after PD falls at ss, 1.08 V, 85 C with the drawn core
 FUNCTION_WAKE_NS = 10.0
 WAKE_SETTLE_NS = 10.0
-SLEEP_NS = 15.0
+SLEEP_NS = 10.0
 
 
 def function():

@@ -35,12 +35,12 @@ precharge and sense amplifier) is also drawn in Magic from `layout/core.tcl`, de
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | A rising edge starts an access. Ignored while asleep, in test mode, after test mode until RBL has recovered, while an access is busy, and until it has been low once after a wake. The shortest cycle is 5.0 ns. |
+| CLK | in | A rising edge starts an access. Ignored while asleep, in test mode, after test mode until RBL has recovered, while an access is busy, and until it has been low once after a wake. The shortest cycle is 5.5 ns. |
 | A[3:0] | in | Word address, captured at CLK. |
 | D[15:0] | in | Write data, captured at CLK. The data registers are clocked only on writes. |
 | WE | in | 1 writes D, 0 reads. Captured at CLK. |
 | PD | in | 1 powers the periphery down once no access is in flight. It must be 1 while VDD ramps up. |
-| TRIM[1:0] | in | Replica load code, static. Code 0 is the lightest; the default is 2. |
+| TRIM[1:0] | in | Replica load code. Code 0 is the lightest; the default is 2. It may change while the macro is idle or in test mode. |
 | TM | in | 1 selects test mode once idle; the replica ring runs. |
 | Q[15:0] | out | Data of the last read, held through writes; 0 while asleep, in test mode, and after test mode until the next read. |
 | VDD | supply | Always-on control and the header's source. |
