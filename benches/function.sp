@@ -20,8 +20,9 @@ xb s_clk s_pd s_tm s_we s_trim0 s_trim1 s_a0 s_a1 s_a2 s_a3
 + s_d0 s_d1 s_d2 s_d3 s_d4 s_d5 s_d6 s_d7 s_d8 s_d9 s_d10 s_d11 s_d12 s_d13 s_d14 s_d15
 + clk pd tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda vio macro_bench
 
-* klu takes the same steps as the default solver here, in about 7% less time
-.option method=gear reltol=2e-3 klu
+* trtol=20 against the default: the same errors and every Q edge within 18 ps at tt, ss and ff, about 10%
+* less time; larger step limits stopped on 'timestep too small' (README, solver options)
+.option method=gear reltol=2e-3 trtol=20 klu
 .tran 50p {tstop} uic
 .save v(clk) v(pd) v(xb.xm.vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -21,7 +21,8 @@ xb s_clk s_pd s_tm s_we s_trim0 s_trim1 s_a0 s_a1 s_a2 s_a3
 + clk pd tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda vio macro_bench
 
 * klu: the same steps and access time as the default solver on the read bench (tt, 1.08 V, 0 C), 12% less CPU
-.option method=gear reltol=2e-3 klu
+* trtol=20, as on the function bench; the error count is the figure
+.option method=gear reltol=2e-3 trtol=20 klu
 .tran 50p {tstop} uic
 .save v(xb.xm.busy) v(xb.xm.tmode) v(xb.xm.xctl.clki) v(xb.xm.se) v(xb.xm.xcol0.bl) v(xb.xm.xcol0.blb) v(xb.xm.xcol1.bl) v(xb.xm.xcol1.blb) v(xb.xm.xcol2.bl) v(xb.xm.xcol2.blb) v(xb.xm.xcol3.bl) v(xb.xm.xcol3.blb) v(xb.xm.xcol4.bl) v(xb.xm.xcol4.blb) v(xb.xm.xcol5.bl) v(xb.xm.xcol5.blb) v(xb.xm.xcol6.bl) v(xb.xm.xcol6.blb) v(xb.xm.xcol7.bl) v(xb.xm.xcol7.blb) v(xb.xm.xcol8.bl) v(xb.xm.xcol8.blb) v(xb.xm.xcol9.bl) v(xb.xm.xcol9.blb) v(xb.xm.xcol10.bl) v(xb.xm.xcol10.blb) v(xb.xm.xcol11.bl) v(xb.xm.xcol11.blb) v(xb.xm.xcol12.bl) v(xb.xm.xcol12.blb) v(xb.xm.xcol13.bl) v(xb.xm.xcol13.blb) v(xb.xm.xcol14.bl) v(xb.xm.xcol14.blb) v(xb.xm.xcol15.bl) v(xb.xm.xcol15.blb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 

@@ -22,7 +22,8 @@ xb s_clk s_pd s_tm s_we s_trim0 s_trim1 s_a0 s_a1 s_a2 s_a3
 + clk pd tm q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda vio macro_bench
 
 * klu: the same steps and access time as the default solver on the read bench (tt, 1.08 V, 0 C), 12% less CPU
-.option method=gear reltol=2e-3 klu
+* trtol=20, as on the function bench; the error count is the figure
+.option method=gear reltol=2e-3 trtol=20 klu
 .tran 50p 36n uic
 .save v(clk) v(pd) v(xb.xm.sleep) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 

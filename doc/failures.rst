@@ -351,8 +351,8 @@ Edge during a write
 The edge detector disarmed only on RST, TMODE and the recovery hold, so every CLK edge while armed clocked
 the address and write-enable registers. The new modes case puts a write edge 1.2 ns into a write to word 5.
 On the circuit before the fix (``signoff sim signoff/bagrbl.toml modes --corner tt``) word 10 read back as
-the dropped edge's data, 0xc3c3 instead of 0x3c5a (12 wrong bits), and word 5 as written. BUSY is now a
-fourth input of the disarm NOR, and the same case gave 0.
+the dropped edge's data, 0xc3c3 instead of 0x3c5a (12 wrong bits), and word 5 as written. BUSY now
+disarms the detector (see the last note below), and the same case gave 0.
 
 Short-cycle modes case after the BUSY disarm
 --------------------------------------------
@@ -397,3 +397,20 @@ so the case rested on a few tens of picoseconds. BUSY now disarms the detector's
 (the register clock is never cut by it), and TMODE also holds the access latch reset, so an edge taken just
 before test mode is entered starts no access. The modes bench then gave 0, with the racing edge's clock cut
 to 0.48 ns and no BUSY pulse.
+
+Larger step limits stop the function bench again
+------------------------------------------------
+
+The options that ran through on the committed circuit of d9f891b (trtol=20, vntol=1e-4, abstol=1e-10 and
+a 100 ps limit) stopped with "timestep too small" on the circuit with the faster restore: at 108.4 ns at
+tt, 173.1 ns at ff, 1.32 V, 85 C and 113.9 ns at tt, 1.32 V, 0 C. trtol=20 with a 100 ps limit stopped at
+217.6 ns at tt, and the first set with cshunt=1e-17 at 339.0 ns. With a 75 ps limit the first set ran
+through at tt (0 errors, every Q edge within 44 ps of the committed options) but stopped at 30.3 ns at ff,
+and at 58.1 ns with the final edge detector. The same ff deck cut at 31 ns ran through, so where a run
+stops turns on small differences. The last step accepted before the 58.1 ns stop took a whole wordline
+rise (predecoder lines, row NANDs, sixteen bitlines being written, RPRE_N and the divider's clock) in
+75 ps. The function, modes and pd_race benches keep the 50 ps limit and take trtol=20, which gave the same
+counts and every Q edge within 18 ps (function) and 20 ps (modes) at tt, ss and ff. The split and read
+benches at 100 ps took about the same time as at 50 ps and moved the access at ss by 1.3%, so they keep
+their options. The osc benches went from 20 to 35 ps, which moved start-up and periods by at most 0.96%
+at tt and ss, 1.08 V.

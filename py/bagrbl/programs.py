@@ -166,6 +166,7 @@ MODES_SHORT_CYCLE_NS = 2.3
 MODES_PD_AFTER_EDGE_NS = 0.9
 MODES_SLEEP_NS = 5.0
 MODES_TM_BEFORE_EDGE_NS = 0.1
+MODES_Q_BEFORE_TM_NS = 2.6
 MODES_BUSY_WRITE = (5, 0x0F0F)
 MODES_BUSY_EDGE = (10, 0xC3C3)
 MODES_BUSY_EDGE_NS = 1.2
@@ -197,10 +198,11 @@ def modes():
     # reference read for the split, then Q set to all ones
     program.read(10)
     schedule.reference = schedule.reads[-1]
-    # q is strobed ahead of test mode, which forces it low
+    # q is strobed ahead of test mode, which forces it low; at tt it settles about 2.2 ns after the edge and
+    # falls about 3.1 ns after it
     edge = program.read(5)
     schedule.unstrobed.append(schedule.reads.pop())
-    schedule.holds.append((edge + 2.25, MODES_WORDS[5]))
+    schedule.holds.append((edge + MODES_Q_BEFORE_TM_NS, MODES_WORDS[5]))
 
     # test mode; the early edge may be ignored or read, and Q must read 0 before any read completes
     start = program.time_ns

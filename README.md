@@ -86,9 +86,16 @@ Other figures (drawn core unless marked):
 | CLK to DONE low (end of a read) | 4.72 ns, of which 2.16 ns from RWL low while RBL recovers | read, ss, 1.08 V, 0 C, probed (2026-12-24) |
 | Read energy by block | control 0.83 (PRE_N buffer 0.19, clock buffer 0.13, wordline enable 0.10), sense amplifiers 0.49, SE generator and SE 0.44, bitline restore 0.37, Q outputs 0.35, decoder 0.27, wordline stop 0.13, replica column 0.11 pJ | energy, tt, 1.2 V, ammeters in a scratch copy of the deck (2026-12-24) |
 
-The shortest cycle is 5.0 ns: with the drawn core a read at ss, 1.08 V, 0 C ends (DONE low) 4.72 ns after
-its clock edge. An edge that comes while an access is busy is ignored. The function bench runs at 5.0 ns
-and waits 12 ns after each wake.
+The shortest cycle is 5.5 ns. At ss, 1.08 V, 0 C a write ends (DONE low) 4.89 ns after its clock edge at
+code 2 and 4.98 ns at code 3, and a read 4.58 and 4.64 ns, so the cycle is 10.4% over the slowest end
+(read bench probed with a write and a read in turn, drawn core, 7401cde). An edge that comes while an
+access is busy is ignored whole: BUSY disarms the edge detector while CLK is low, so neither the address
+nor the write-enable register is clocked. The function bench runs at 5.5 ns and waits 10 ns after each
+wake.
+
+A write ends its wordlines at the row drivers two gates after DONE (WSTOP), and DONE follows the replica
+trip through two slow stages, so a write's wordline is on for 1.58 ns at ss, 1.08 V, 0 C while its cell
+flips in 0.14 ns.
 
 A read's wordlines end two gates after RBL trips, which at tt, 1.2 V is still about 0.25 ns after RBL
 crosses half supply. The bitline falls at about 2.4 V/ns there and se fires about 0.34 ns after the
@@ -97,8 +104,12 @@ the 50 split runs).
 
 The drawn core passes DRC, LVS and extraction in `signoff/core.toml`, with one row on each drawn block and a
 planted layout fault (`tests/faults/sense_input_width.patch`, caught by LVS). The crossings of the block
-benches (ss with bcs passives, ff at 1.08 V with wcs passives) in `doc/crossings.rst` were run on the
-schematics of this tree on 2026-12-24.
+benches (ss with bcs passives, ff at 1.08 V with wcs passives) in `doc/crossings.rst` were run on the cells
+of 98f936f and have not been run on the SE generator, trim load, write-end delay, edge detector and header
+of this tree.
+
+TRIM may change while the macro is idle or in test mode. Each deselected trim unit is held at VDDP by its
+own PMOS, so switching it in takes no charge from RBL (`doc/failures.rst`, trim units charged from RBL).
 
 The read, split, trim, wake, energy and standby benches read words that the array holds from power-up
 through initial conditions (`build/stim/NAME_init.sp`); the function, modes and pd_race benches write their
@@ -175,6 +186,23 @@ read run spends about 80% of its analysis time loading the kit's PSP devices (ng
 trip delayed by four stages (read from `cells/ctl_wdly.sch`, not simulated for this), so a write cycle is
 no shorter than a read's and the function schedule can't gain there. The step limits were tried once more on this machine (`doc/failures.rst`), without a gain that
 could be kept.
+
+## Solver options
+
+Every macro bench runs gear integration with reltol=2e-3 and KLU. The options that differ, and the check
+made on this tree's circuit (7401cde) before they were taken, are:
+
+| Bench | Options | Check | Result |
+|---|---|---|---|
+| function | trtol=20, 50 ps limit | function at tt, 1.2 V; ss, 1.08 V, 0 C; ff, 1.32 V, 85 C, against trtol at its default | 0 errors at each, every one of 504 Q edges within 18 ps, 3 to 20% less wall time |
+| modes | trtol=20, 50 ps limit | modes at tt, ss and ff, as above | 0, 61 and 0 errors with both, Q edges at tt within 20 ps, 5% less wall time |
+| pd_race | trtol=20, 50 ps limit | all 16 runs at tt, as above | 0 errors in every run with both, 5% less wall time in all |
+| osc, osc_codes | 35 ps limit | osc at tt and ss, 1.08 V, against 20 ps | start-up and periods up to 0.96% longer, 42% fewer steps |
+| read, split, wake, energy, standby | as committed (50 ps; standby 1 ns) | split and read at tt and ss, 1.08 V, 0 C, with a 100 ps limit | split moved by less than 1% but the runs took as long; access at ss moved by 1.3% |
+
+Larger step limits and looser vntol and abstol stop the function bench with "timestep too small" at
+places that turn on small differences (`doc/failures.rst`, larger step limits stop the function bench
+again). The modes bench at ss gives 61 errors with either option set because its cases are timed for tt.
 
 ## Repository
 
