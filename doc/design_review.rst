@@ -340,3 +340,11 @@ and function benches, gave the cases below.
      - moderate
      - BUSY disarms the edge detector only while CLK is low, and TMODE holds the access latch reset.
      - ``benches/modes.sp``: TM 0.1 ns ahead of a read edge
+   * - 40
+     - The modes case that reads Q ahead of test mode checked it 2.25 ns after the read's edge. With the
+       access about 0.06 ns later, Q crossed its level at that moment, and the case gave 8 errors with
+       trtol=20 and none without.
+     - minor
+     - The check is 2.6 ns after the edge, between Q settling (about 2.2 ns at tt) and its clearing by
+       test mode (about 3.1 ns).
+     - ``benches/modes.sp``
