@@ -301,8 +301,8 @@ and function benches, gave the cases below.
      - serious
      - A write's wordlines end on WSTOP, two gates after the write-end delay, instead of through BUSY and
        the wordline enable; the write-end delay is two stages; the trip and DONE release faster. A write
-       now ends at 4.90 ns and a read at 4.56 ns (code 3), and the shortest cycle is 5.5 ns, 12% over the
-       slower.
+       now ends at 4.98 ns and a read at 4.64 ns (code 3), and the shortest cycle is 5.5 ns, 10.4% over
+       the slower.
      - CLK to DONE low probed at ss, 1.08 V, 0 C at codes 2 and 3; ``benches/function.sp`` at 5.5 ns
    * - 35
      - A clock edge while an access was busy still clocked the address and write-enable registers, so an

@@ -331,8 +331,9 @@ run through the predecoder, so RBL fell to 0 V and precharge started 0.86 ns lat
 now ends its wordlines at the row drivers on WSTOP, a NOR of done_n, the write enable and TMODE inside the
 write-end delay, which is two stages instead of four, and the TRIP pull-up of done_n is 0.9 um. The same
 probes then gave 4.85 ns for a write and 4.48 ns for a read at code 2, 4.90 and 4.56 ns at code 3, with the
-wordline of a write on for 1.59 ns against the 0.14 ns its cell takes to flip. The shortest cycle is now
-5.5 ns.
+wordline of a write on for 1.59 ns against the 0.14 ns its cell takes to flip. With the final edge detector
+and access latch (7401cde) they gave 4.89 and 4.58 ns at code 2 and 4.98 and 4.64 ns at code 3. The
+shortest cycle is now 5.5 ns, 10.4% over the slowest end.
 
 Read energy of the loop repairs
 -------------------------------

@@ -54,37 +54,46 @@ generator and the whole replica column (its cells, trim load, RBL precharge and 
 `signoff/core.toml`'s layouts through their `layout` keys in `signoff/bagrbl.toml`. Everything else is
 schematic (leaf cells netlisted from xschem, SPICE levels above them, estimated wire loads), which is why
 `signoff` reports the macro's rows as met on the schematic. Every figure in the table below comes from the
-clean-clone `.ci/run` of commit 98f936f on 2026-12-24, which ended SIGNOFF OPEN with every transistor row
+clean-clone `.ci/run` of commit d3cdc68 on 2026-12-25, which ended SIGNOFF OPEN with every transistor row
 met and only the rows of the parts not yet built open.
 
 | Row | Limit | Figure | Case | Status |
 |---|---|---|---|---|
-| access_time (read.access_ns, 1.08 V, 0 and 85 C) | at most 4.5 ns | 3.29 ns worst of 10 runs | ss, 0 C | met |
-| access_time_stretch | at most 3.0 ns | 3.29 ns | ss, 0 C | missed (stretch, gates nothing) |
-| split (split.split_mv, 10 fixed-seed samples a corner) | at least 80 mV | 620 mV worst of 50 runs with mismatch | sf, sample 5 | met |
-| wake_up (wake.wake_ns, 1.08 V, 0 and 85 C) | at most 30 ns | 12.4 ns worst of 10 runs | ss, 85 C | met |
-| standby (standby.array_na, ff, 1.32 V, 85 C) | at most 1000 nA | 421 nA | ff | met; the whole macro draws 857 nA asleep (macro_na) |
+| access_time (read.access_ns, 1.08 V, 0 and 85 C) | at most 4.5 ns | 3.42 ns worst of 10 runs | ss, 0 C | met |
+| access_time_stretch | at most 3.0 ns | 3.42 ns | ss, 0 C | missed (stretch, gates nothing) |
+| split (split.split_mv, 10 fixed-seed samples a corner) | at least 80 mV | 625 mV worst of 50 runs with mismatch | sf, sample 2 | met |
+| wake_up (wake.wake_ns, 1.08 V, 0 and 85 C) | at most 30 ns | 15.5 ns worst of 10 runs, 11.2 to 12.5 ns in the other 9 | ss, 85 C | met |
+| standby (standby.array_na, ff, 1.32 V, 85 C) | at most 1000 nA | 421 nA | ff | met; the whole macro draws 859 nA asleep (macro_na) |
 | standby_stretch | at most 500 nA | 421 nA | ff | met (stretch) |
-| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.985 pJ | tt | met, 15 fJ inside the limit; 3.13 pJ before the read-energy changes (drawn core, `signoff sim` at tt on 014b1ec) |
+| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.877 pJ | tt | met |
 | function_typical, function_corners (function.errors) | 0 | 0 in all 21 runs | every corner, 1.08 and 1.32 V, 0 and 85 C | met |
-| loop_startup (osc.start_ns, 1.08 and 1.32 V) | at most 20 ns | 19.33 ns worst of 12 runs | ss, 1.08 V, 0 C | met |
+| loop_startup (osc.start_ns, 1.08 and 1.32 V, test mode entered at code 3) | at most 20 ns | 18.14 ns worst of 10 runs | ss, 1.08 V, 0 C | met |
 | modes (modes.errors, tt), the project's own | 0 | 0 | tt | met |
 | pd_race (pd_race.errors, tt, PD -0.5 to +1.0 ns about a write edge), the project's own | 0 | 0 in 16 runs | tt | met |
 | counter_clock, signature_fit, model_agreement, logic_*, flow_* | | none | | pending: not built |
+
+The wake at ss, 85 C takes the second CLK edge after the release (the bench's edges come every 3 ns), so it
+reads 3 ns later than at the other corners, as in the run of 014b1ec (15.32 ns).
 
 Other figures (drawn core unless marked):
 
 | Figure | Value | Run |
 |---|---|---|
-| Peak VDD current at wake (wake.peak_ma) | 1.5 to 2.6 mA over 10 runs (was 5.7 mA before the header was staged) | wake, 1.08 V, every corner at 0 and 85 C, clean-clone run of 98f936f |
-| Lowest data bitline of a read (split.bitline_low_v) | -0.03 to 0.18 V over 50 runs | split, every corner with mismatch, clean-clone run of 98f936f |
-| Loop period at codes 0 to 3 | 4.22, 4.49, 4.81, 5.10 ns | osc (then at all four codes; that run is now the osc_codes bench, outside CI), ss, 1.08 V, 0 C, clean-clone run of 98f936f |
-| Loop period at codes 0 to 3 | 3.21, 3.40, 3.61, 3.79 ns | osc (then at all four codes; that run is now the osc_codes bench, outside CI), sf, 1.08 V, 85 C, clean-clone run of 98f936f |
-| Loop period at codes 0 to 3; divided frequency at code 0 | 1.67, 1.75, 1.85, 1.94 ns; 149.6 MHz | osc (then at all four codes; that run is now the osc_codes bench, outside CI), ff, 1.32 V, 0 C, clean-clone run of 98f936f |
+| Peak VDD current at wake (wake.peak_ma) | 1.53 to 2.58 mA over 10 runs | wake, 1.08 V, every corner at 0 and 85 C, clean-clone run of d3cdc68 |
+| Peak VDD current at sleep entry (wake.sleep_peak_ma) | 0.52 to 0.81 mA over the same runs | wake, 1.08 V, clean-clone run of d3cdc68 |
+| Crowbar through the header at sleep entry | 0.27 mA at 0 C and 0.25 mA at 85 C (1.44 and 1.39 mA before the interlock) | wake, ff, 1.32 V, read from the saved VDD current, a919ba8 |
+| Lowest data bitline of a read (split.bitline_low_v) | -0.06 to 0.14 V over 50 runs | split, every corner with mismatch, clean-clone run of d3cdc68 |
+| Loop period at codes 3, 2, 1, 0 | 3.92, 3.80, 3.69, 3.60 ns | osc_codes, ss, 1.08 V, 0 C, 0b26fcc |
+| Loop period at codes 3, 2, 1, 0 | 2.41, 2.34, 2.27, 2.22 ns | osc_codes, tt, 1.2 V, 25 C, 0b26fcc |
+| Loop period at codes 3, 2, 1, 0; divided frequency at code 0 | 1.68, 1.64, 1.59, 1.55 ns; 160.9 MHz | osc_codes, ff, 1.32 V, 85 C, 0b26fcc |
+| Divided frequency at code 0, fastest | 169.1 MHz | osc, ff, 1.32 V, 0 C, clean-clone run of d3cdc68 |
 | Sense-amplifier decision, 50 mV split | 0.35 ns at tt, 0.57 ns at ss | `signoff/core.toml`, drawn block |
-| Sense-amplifier offset, 3 sigma, 50 seeds | 39 mV at ss, 42 at sf, 44 at tt, 47 at fs, 52 at ff | `make crossings` and `benches/blocks/blocks.toml` at tt, schematic of the redrawn cell |
-| CLK to DONE low (end of a read) | 4.72 ns, of which 2.16 ns from RWL low while RBL recovers | read, ss, 1.08 V, 0 C, probed (2026-12-24) |
-| Read energy by block | control 0.83 (PRE_N buffer 0.19, clock buffer 0.13, wordline enable 0.10), sense amplifiers 0.49, SE generator and SE 0.44, bitline restore 0.37, Q outputs 0.35, decoder 0.27, wordline stop 0.13, replica column 0.11 pJ | energy, tt, 1.2 V, ammeters in a scratch copy of the deck (2026-12-24) |
+| Sense-amplifier offset, 3 sigma, 50 seeds | 39 mV at ss, 42 at sf, 44 at tt, 47 at fs, 52 at ff | `make crossings` and `benches/blocks/blocks.toml`, schematic of the sense amplifier as drawn (unchanged since 014b1ec) |
+| CLK to DONE low, ss, 1.08 V, 0 C | write 4.89 ns, read 4.58 ns at code 2; write 4.98 ns, read 4.64 ns at code 3 | read bench probed with a write and a read in turn, 7401cde |
+
+The osc figures come at a 35 ps step limit, and the divided frequency is a quarter of the loop frequency
+at code 0. The loop period differs by about 9% between codes 3 and 0 at ss, against 21% before the
+restore was made faster, because the restore no longer waits on the trim units.
 
 The shortest cycle is 5.5 ns. At ss, 1.08 V, 0 C a write ends (DONE low) 4.89 ns after its clock edge at
 code 2 and 4.98 ns at code 3, and a read 4.58 and 4.64 ns, so the cycle is 10.4% over the slowest end
@@ -99,7 +108,7 @@ flips in 0.14 ns.
 
 A read's wordlines end two gates after RBL trips, which at tt, 1.2 V is still about 0.25 ns after RBL
 crosses half supply. The bitline falls at about 2.4 V/ns there and se fires about 0.34 ns after the
-wordline, so the lowest bitline of a read stays far below the half supply aimed at (-0.03 to 0.18 V over
+wordline, so the lowest bitline of a read stays far below the half supply aimed at (-0.06 to 0.14 V over
 the 50 split runs).
 
 The drawn core passes DRC, LVS and extraction in `signoff/core.toml`, with one row on each drawn block and a
@@ -142,50 +151,36 @@ specification remain on `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
 Each macro testbench run is single-threaded. Minutes of one run (wall time of its run folder, eight runs in
 parallel on an eight-core machine, so each is slower than alone), from the clean-clone `.ci/run` of commit
-6458af1 on 2026-12-24, on an eight-core AMD EPYC (Zen 1, 2.0 GHz) virtual machine:
+d3cdc68 on 2026-12-25, on an eight-core AMD EPYC (Zen 1, 2.0 GHz) virtual machine with nothing else running:
 
 | Bench | Runs in sign-off | Minutes a run | Minutes in all | Note |
 |---|---|---|---|---|
-| read | 10 | 1.6 to 2.3 | 19 | two reads of preset words after a wake |
-| split | 50 | 1.5 to 2.3 | 95 | two reads of preset complementary words; the run ends 4 ns after the second edge |
-| wake | 10 | 2.5 to 3.3 | 29 | |
-| standby | 1 | 2.9 | 3 | 20 us asleep from power-up |
-| energy | 1 | 2.5 | 3 | four reads of preset words |
-| function | 21 | 24.7 to 32.0 | 607 | 64 accesses and a power-down at a 5 ns period |
-| osc | 12 | 4.3 to 5.1 | 57 | test-mode entry and the loop at code 0 alone, 20 ps step limit |
-| modes | 1 | 6.6 | 7 | four mode-change cases |
-| pd_race | 16 | 1.8 to 2.4 | 33 | one PD offset a run |
-| signoff/core.toml | whole | 19 s wall | | DRC, LVS, extraction, four block rows, one fault |
-| osc_codes | not in sign-off | not run since it was split off (11.5 to 17.8 as the four-code osc of 98f936f, before KLU) | | the loop at each of the four codes in turn |
-| trim | not in sign-off | about 2 (sim) | | split at each code |
+| read | 10 | 1.7 to 2.2 | 19 | two reads of preset words after a wake |
+| split | 50 | 1.5 to 2.3 | 98 | two reads of preset complementary words; the run ends 4 ns after the second edge |
+| wake | 10 | 2.6 to 3.2 | 30 | 10 ns asleep |
+| standby | 1 | 3.2 | 3 | 20 us asleep from power-up |
+| energy | 1 | 2.8 | 3 | four reads of preset words |
+| function | 21 | 25.7 to 30.2 | 583 | 64 accesses at 5.5 ns, a power-down of 10 ns, 391 ns in all, trtol=20 |
+| osc | 12 | 4.3 to 5.5 | 59 | test-mode entry at code 3, then code 0, 35 ns after TM rises, 35 ps step limit |
+| modes | 1 | 6.8 | 7 | six mode-change cases |
+| pd_race | 16 | 1.7 to 2.5 | 32 | one PD offset a run |
+| signoff/core.toml | whole | 18 s wall | | DRC, LVS, extraction, four block rows, one fault |
+| osc_codes | not in sign-off | 9 to 11 (ss, tt, ff, three at a time) | | test-mode entry at code 3, then every code in turn |
+| trim | not in sign-off | not run on this tree | | split at each code |
 
-The minutes in all are the summed wall times of the single-threaded run folders, each with a core of
-its own, so they stand close to CPU minutes. In all, CI needed about 852 such minutes, and the function
-bench, run at 21 corners, is 71% of it. The whole run took 108 minutes wall (6493 s), of which
-`signoff run signoff/bagrbl.toml` took 6446 s, and ended SIGNOFF OPEN with the same figures as the run
-of 98f936f. Nothing else ran on the machine during it.
+The minutes in all are the summed wall times of the single-threaded run folders, each with a core of its
+own, so they stand close to CPU minutes. In all, CI needed about 834 such minutes, and the function bench,
+run at 21 corners, is 70% of it. The whole run took 106 minutes wall (6368 s), of which `signoff run
+signoff/bagrbl.toml` took 6327 s, and ended SIGNOFF OPEN. That is under CI's 120 minutes and over the
+90-minute aim (`signoff/pending`, function_time).
 
-CI's own run of 7f899e1 did not finish within its 7200 s. The clean-clone run of 98f936f here had taken
-122 minutes (about 970 run-folder minutes). Three changes in 6458af1 brought it to 108:
-- The osc bench keeps only code 0's window: test-mode entry, the start-up and the fastest loop, which
-  are all that its rows (loop_startup, counter_clock) read. It now ends 22 ns after TM rises instead
-  of stepping through the four codes (182 to 57 minutes). The four-code run is the osc_codes bench,
-  which signoff runs only on request (`signoff sim signoff/bagrbl.toml osc_codes --corner tt`); the
-  loop periods at each code above come from the four-code run of 98f936f.
-- KLU on every macro bench (the function bench had it already). On the read bench at tt, 1.08 V, 0 C it
-  took the same time points and gave the same access time as the default solver in 12% less CPU, and
-  the figures of this run equal those of the run of 98f936f.
-- The split run ends 4 ns after its second clock edge instead of 7.5 ns (106 to 95 minutes with KLU).
-  In that run the data bitlines of the second read were lowest at most 3.58 ns after its edge (ss) and
-  back near the rail at the end of all 50 runs, and bitline_low spans -0.034 to 0.179 V as before.
-
-This is still over the 75-minute aim of issue 6 on this machine, and 12 minutes inside the 120 that a CI
-run may take. The function runs were slower this time (24.7 to 32.0 minutes against 24.2 to 30.7). A
-read run spends about 80% of its analysis time loading the kit's PSP devices (ngspice's own statistics:
-90 of 112 s at tt, 1.08 V, 0 C), so the per-step cost is in the device models. A write ends on the replica
-trip delayed by four stages (read from `cells/ctl_wdly.sch`, not simulated for this), so a write cycle is
-no shorter than a read's and the function schedule can't gain there. The step limits were tried once more on this machine (`doc/failures.rst`), without a gain that
-could be kept.
+Against the run of 6458af1 (852 minutes, 108 minutes wall), the function bench simulates 6% more (391
+against 368 ns, for the 5.5 ns cycle) and trtol=20 took 3 to 20% off a function run in the comparison
+runs, so a run takes about as long as before. The osc bench simulates 34% more (51 against 38 ns, for its
+second window), and the 35 ps limit takes 42% fewer steps, so its runs also take about as long as before. Larger
+step limits, which would have roughly halved a function run, stop on "timestep too small" with this
+circuit (next section). signoff starts the runs in the order of the rows, so the 21 function runs start
+about 22 minutes in, after read, split, wake, standby and energy.
 
 ## Solver options
 
