@@ -106,8 +106,8 @@ A write ends its wordlines at the row drivers two gates after DONE (WSTOP), and 
 trip through two slow stages, so a write's wordline is on for 1.58 ns at ss, 1.08 V, 0 C while its cell
 flips in 0.14 ns.
 
-A read's wordlines end two gates after RBL trips, which at tt, 1.2 V is still about 0.25 ns after RBL
-crosses half supply. The bitline falls at about 2.4 V/ns there and se fires about 0.34 ns after the
+A read's wordlines end two gates after RBL trips, which at tt, 1.2 V was still about 0.25 ns after RBL
+crosses half supply on the circuit of 98f936f (not measured again). The bitline fell at about 2.4 V/ns there and se fired about 0.34 ns after the
 wordline, so the lowest bitline of a read stays far below the half supply aimed at (-0.06 to 0.14 V over
 the 50 split runs).
 
