@@ -291,7 +291,8 @@ and function benches, gave the cases below.
      - The RBLOK detector's input stack is 0.9 um, so it flips at about 0.65 of VDDP instead of waiting
        for RBL to creep to 0.97 of VDDP; the trip stage's pull-down is 0.6 um; the RPRE_N, PRE_RING, ring
        latch and RING buffer paths were widened, and PRE_RING is held low outside test mode to keep the
-       read energy. Start-up at code 3 is 17.98 ns at ss, 0 C.
+       read energy. Start-up at code 3 is 18.14 ns at ss, 1.08 V, 0 C (clean-clone run of d3cdc68,
+       extracted core, 35 ps steps).
      - ``benches/osc.sp``: test mode entered at code 3 (``start_ns``), then code 0; periods at both
        codes and ``code_order_errors`` at every corner
    * - 34

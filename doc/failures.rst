@@ -415,3 +415,13 @@ counts and every Q edge within 18 ps (function) and 20 ps (modes) at tt, ss and 
 benches at 100 ps took about the same time as at 50 ps and moved the access at ss by 1.3%, so they keep
 their options. The osc benches went from 20 to 35 ps, which moved start-up and periods by at most 0.96%
 at tt and ss, 1.08 V.
+
+Modes check of Q ahead of test mode at the settling edge
+--------------------------------------------------------
+
+With the access about 0.06 ns later on the final circuit (the access latch's TMODE device and the buf_4
+register clock), the modes case that reads Q before test mode clears it checked Q 2.25 ns after the read's
+edge, when its slowest bits were still crossing. The bench at tt gave 8 errors with trtol=20 and 0 without
+(Q0 crossed half supply at 25.70 ns for a check at 25.75 ns, and Q fell to 0 at 26.58 ns). The check is now
+2.6 ns after the edge, and the post-processing of the same two runs gave 0 errors for both; the pin
+schedule is unchanged.

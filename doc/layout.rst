@@ -65,7 +65,8 @@ its terminals, to shorten the rises and drops.
      - 1726
      - 84
 
-The wiring column is the capacitance that Magic extracts for the cell alone.
+The wiring column is the capacitance that Magic extracts for the cell alone (``signoff run signoff/core.toml``
+in the clean-clone run of d3cdc68 for ``trim_load``, ``se_gen`` and ``replica_col``).
 
 The replica and dummy cells follow the ordinary logic rules, 4.0 um along the wordline and 2.6 um along the
 bitline, in the orientation of the array. The pass gates, pull-downs and pull-ups are 0.15, 0.3 and 0.15 um

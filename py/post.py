@@ -113,8 +113,17 @@ def osc(waves, vdd, program=programs.osc):
         _, period = measures.periods(waves, "rwl", vdd / 2, settle * 1e-9, (end - 0.5) * 1e-9)
         loop[code] = period
         figures[f"period_ns_code{code}"] = period * 1e9
-    # the divider halves twice, so the counter's clock is a quarter of the fastest loop
+    # the divided frequency is taken as a quarter of the loop's, so the divider is checked edge by edge:
+    # two replica wordline rises between any two of its edges, and at least one edge at code 0
+    div_edges = sorted(measures.rising_edges(waves, "div", vdd / 2, entry, waves.end)
+                       + measures.falling_edges(waves, "div", vdd / 2, entry, waves.end))
+    rwl_rises = measures.rising_edges(waves, "rwl", vdd / 2, entry, waves.end)
+    figures["divide_errors"] = sum(
+        1 for a, b in zip(div_edges[1:], div_edges[2:]) if sum(1 for rise in rwl_rises if a < rise < b) != 2)
     if 0 in loop:
+        _, begin, end = next(window for window in schedule.windows if window[0] == 0)
+        if not any(begin * 1e-9 < edge < end * 1e-9 for edge in div_edges):
+            raise VoidFigure("the divided loop made no edge at code 0")
         figures["div_mhz_code0"] = 1e-6 / (4 * loop[0])
     ordered = [loop[code] for code in sorted(loop)]
     if len(ordered) > 1:

@@ -111,10 +111,11 @@ def test_modes_counts_an_access_without_an_edge(schedule):
     assert measures.modes_errors(waves, schedule, VDD) == 1
 
 
-def test_modes_judges_the_split_after_test_mode_against_the_reference(schedule):
-    short = modes_waves(schedule, split=0.5, after_split=0.25)
-    assert measures.modes_errors(short, schedule, VDD) == len(schedule.after_tm)
-    long = modes_waves(schedule, split=0.25, after_split=0.5)
+@pytest.mark.parametrize("case, reads", [("after_split", "after_tm"), ("trim_split", "after_trim")])
+def test_modes_judges_the_split_after_a_mode_change_against_the_reference(schedule, case, reads):
+    short = modes_waves(schedule, split=0.5, **{case: 0.25})
+    assert measures.modes_errors(short, schedule, VDD) == len(getattr(schedule, reads))
+    long = modes_waves(schedule, split=0.25, **{case: 0.5})
     assert measures.modes_errors(long, schedule, VDD) == 0
 
 
@@ -144,13 +145,6 @@ def test_modes_counts_q_noise_at_the_trim_step(schedule):
     assert measures.modes_errors(waves, schedule, VDD) == 8
     waves = modes_waves(schedule, q_at_step=0x0000)
     assert measures.modes_errors(waves, schedule, VDD) == 8
-
-
-def test_modes_judges_the_split_after_the_trim_step_against_the_reference(schedule):
-    short = modes_waves(schedule, split=0.5, trim_split=0.25)
-    assert measures.modes_errors(short, schedule, VDD) == len(schedule.after_trim)
-    long = modes_waves(schedule, split=0.25, trim_split=0.5)
-    assert measures.modes_errors(long, schedule, VDD) == 0
 
 
 def test_modes_voids_a_short_run(schedule):

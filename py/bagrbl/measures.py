@@ -224,6 +224,18 @@ def rising_edges(waves, name, level, start, stop):
         after = crossed
 
 
+def falling_edges(waves, name, level, start, stop):
+    """Every falling crossing of level between start and stop."""
+    edges = []
+    after = start
+    while True:
+        crossed = waves.crossing(name, level, after, stop, rising=False)
+        if crossed is None:
+            return edges
+        edges.append(crossed)
+        after = crossed
+
+
 def periods(waves, name, level, start, stop):
     """Rising crossings of level between start and stop, and the mean period between them."""
     edges = rising_edges(waves, name, level, start, stop)

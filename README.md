@@ -83,16 +83,19 @@ Other figures (drawn core unless marked):
 | Peak VDD current at sleep entry (wake.sleep_peak_ma) | 0.52 to 0.81 mA over the same runs | wake, 1.08 V, clean-clone run of d3cdc68 |
 | Crowbar through the header at sleep entry | 0.27 mA at 0 C and 0.25 mA at 85 C (1.44 and 1.39 mA before the interlock) | wake, ff, 1.32 V, read from the saved VDD current, a919ba8 |
 | Lowest data bitline of a read (split.bitline_low_v) | -0.06 to 0.14 V over 50 runs | split, every corner with mismatch, clean-clone run of d3cdc68 |
-| Loop period at codes 3, 2, 1, 0 | 3.92, 3.80, 3.69, 3.60 ns | osc_codes, ss, 1.08 V, 0 C, 0b26fcc |
-| Loop period at codes 3, 2, 1, 0 | 2.41, 2.34, 2.27, 2.22 ns | osc_codes, tt, 1.2 V, 25 C, 0b26fcc |
-| Loop period at codes 3, 2, 1, 0; divided frequency at code 0 | 1.68, 1.64, 1.59, 1.55 ns; 160.9 MHz | osc_codes, ff, 1.32 V, 85 C, 0b26fcc |
+| Loop period at codes 3, 2, 1, 0 | 3.92, 3.80, 3.69, 3.60 ns | osc_codes, ss, 1.08 V, 0 C, circuit of 7401cde |
+| Loop period at codes 3, 2, 1, 0 | 2.41, 2.34, 2.27, 2.22 ns | osc_codes, tt, 1.2 V, 25 C, circuit of 7401cde |
+| Loop period at codes 3, 2, 1, 0; divided frequency at code 0 | 1.68, 1.64, 1.59, 1.55 ns; 160.9 MHz | osc_codes, ff, 1.32 V, 85 C, circuit of 7401cde |
 | Divided frequency at code 0, fastest | 169.1 MHz | osc, ff, 1.32 V, 0 C, clean-clone run of d3cdc68 |
-| Sense-amplifier decision, 50 mV split | 0.35 ns at tt, 0.57 ns at ss | `signoff/core.toml`, drawn block |
+| Sense-amplifier decision, 50 mV split | 0.57 ns at ss | `signoff/core.toml` row on the extracted block, clean-clone run of d3cdc68 (0.35 ns at tt in the run of 014b1ec) |
 | Sense-amplifier offset, 3 sigma, 50 seeds | 39 mV at ss, 42 at sf, 44 at tt, 47 at fs, 52 at ff | `make crossings` and `benches/blocks/blocks.toml`, schematic of the sense amplifier as drawn (unchanged since 014b1ec) |
 | CLK to DONE low, ss, 1.08 V, 0 C | write 4.89 ns, read 4.58 ns at code 2; write 4.98 ns, read 4.64 ns at code 3 | read bench probed with a write and a read in turn, 7401cde |
+| Access at code 3, ss, 1.08 V, 0 C | 3.50 ns (3.44 ns at the default code 2 in the same probe) | same probes, 7401cde; the access_time row reads the default code alone |
 
-The osc figures come at a 35 ps step limit, and the divided frequency is a quarter of the loop frequency
-at code 0. The loop period differs by about 9% between codes 3 and 0 at ss, against 21% before the
+The osc figures come at a 35 ps step limit. The divided frequency is a quarter of the loop frequency at
+code 0, and the osc bench prints divide_errors, the gaps between divider edges that do not hold exactly
+two replica wordline rises (0 in all 12 osc runs of the clean-clone run of d3cdc68, worked out afterwards
+from their saved waveforms, and 0 in the osc_codes runs above). The loop period differs by about 9% between codes 3 and 0 at ss, against 21% before the
 restore was made faster, because the restore no longer waits on the trim units.
 
 The shortest cycle is 5.5 ns. At ss, 1.08 V, 0 C a write ends (DONE low) 4.89 ns after its clock edge at
