@@ -425,3 +425,15 @@ edge, when its slowest bits were still crossing. The bench at tt gave 8 errors w
 (Q0 crossed half supply at 25.70 ns for a check at 25.75 ns, and Q fell to 0 at 26.58 ns). The check is now
 2.6 ns after the edge, and the post-processing of the same two runs gave 0 errors for both; the pin
 schedule is unchanged.
+
+Register input through a transmission gate fed VDDP while asleep
+-----------------------------------------------------------------
+
+The first version of the project's own register (``cells/dff.sch``, 20 devices, which took the place of
+the kit's 32-device reset flop for the address and data registers to shorten every macro run) took D
+straight into the master's transmission gate. While asleep its PMOS, with its gate and n-well on the
+collapsed VDDP, connected a data pin held high to the well, and the forward-biased junctions held VDDP at
+0.257 V through the 10 ns power-down of the function bench at ff, 1.32 V, 85 C, so that run was void
+(the post-processing requires VDDP collapsed when PD falls). D now enters through an inverter, on gates
+alone, as in the kit's cells, and the output stage is driven from the slave's second node to keep the
+polarity (22 devices).

@@ -12,28 +12,30 @@ xclkbuf clkb clki VDDP VSS sg13g2_buf_4
 cclkb clkb VSS 30f
 
 * input registers; the data registers clock only on writes, through a latch-based clock gate
+* address and data registers need no reset: the predecoders are gated by wlen and the write drivers by WEN,
+* and the first edge after a wake loads them; write enable and the dummy keep the kit's reset flop
 xicg clkd clkb WE VDDP VSS sg13g2_lgcp_1
-xra0 AR0 clkb A0 RST_N VDDP VSS sg13g2_dfrbpq_1
-xra1 AR1 clkb A1 RST_N VDDP VSS sg13g2_dfrbpq_1
-xra2 AR2 clkb A2 RST_N VDDP VSS sg13g2_dfrbpq_1
-xra3 AR3 clkb A3 RST_N VDDP VSS sg13g2_dfrbpq_1
+xra0 clkb A0 AR0 VDDP VSS dff
+xra1 clkb A1 AR1 VDDP VSS dff
+xra2 clkb A2 AR2 VDDP VSS dff
+xra3 clkb A3 AR3 VDDP VSS dff
 xrwe wer clkb WE RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd0 DR0 clkd D0 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd1 DR1 clkd D1 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd2 DR2 clkd D2 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd3 DR3 clkd D3 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd4 DR4 clkd D4 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd5 DR5 clkd D5 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd6 DR6 clkd D6 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd7 DR7 clkd D7 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd8 DR8 clkd D8 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd9 DR9 clkd D9 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd10 DR10 clkd D10 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd11 DR11 clkd D11 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd12 DR12 clkd D12 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd13 DR13 clkd D13 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd14 DR14 clkd D14 RST_N VDDP VSS sg13g2_dfrbpq_1
-xrd15 DR15 clkd D15 RST_N VDDP VSS sg13g2_dfrbpq_1
+xrd0 clkd D0 DR0 VDDP VSS dff
+xrd1 clkd D1 DR1 VDDP VSS dff
+xrd2 clkd D2 DR2 VDDP VSS dff
+xrd3 clkd D3 DR3 VDDP VSS dff
+xrd4 clkd D4 DR4 VDDP VSS dff
+xrd5 clkd D5 DR5 VDDP VSS dff
+xrd6 clkd D6 DR6 VDDP VSS dff
+xrd7 clkd D7 DR7 VDDP VSS dff
+xrd8 clkd D8 DR8 VDDP VSS dff
+xrd9 clkd D9 DR9 VDDP VSS dff
+xrd10 clkd D10 DR10 VDDP VSS dff
+xrd11 clkd D11 DR11 VDDP VSS dff
+xrd12 clkd D12 DR12 VDDP VSS dff
+xrd13 clkd D13 DR13 VDDP VSS dff
+xrd14 clkd D14 DR14 VDDP VSS dff
+xrd15 clkd D15 DR15 VDDP VSS dff
 
 * dummy register and access latch
 * the dummy flop sits with the input registers, so BUSY cannot rise before they have switched
