@@ -298,8 +298,9 @@ Zen 1 machine had taken 122 minutes (about 970 run-folder minutes). Cause: the b
 limit in every one of its 12 runs (182 minutes) though its rows read only code 0. Fix (6458af1): osc keeps
 the code-0 window and the four-code run became the osc_codes bench outside CI; KLU on every macro bench;
 the split run ends 4 ns after its second edge. The clean-clone run of 6458af1 took 108 minutes (852
-run-folder minutes) with every figure unchanged. The function bench is left as it was (function_time in
-``signoff/pending``).
+run-folder minutes) with every figure unchanged. The function bench was left as it was then. The
+clean-clone run of c0570f2, with the project's own 22-device register for the address and data registers
+in place of the kit's reset flop, took 85 minutes (669 run-folder minutes, the function runs 463 of them).
 
 Test loop start-up over its limit at the heavier codes
 ------------------------------------------------------
@@ -415,6 +416,16 @@ counts and every Q edge within 18 ps (function) and 20 ps (modes) at tt, ss and 
 benches at 100 ps took about the same time as at 50 ps and moved the access at ss by 1.3%, so they keep
 their options. The osc benches went from 20 to 35 ps, which moved start-up and periods by at most 0.96%
 at tt and ss, 1.08 V.
+
+On 12e48d1's circuit (scratch runs of the function deck, 2026-12-25) the stops came again and at fixed
+places: a 75 ps limit stopped at 43.04 ns at tt in five runs, with the committed options and with
+rshunt=1e12, rshunt=1e10 or itl4=100 added, and a 100 ps limit at 97.4 ns at ff, 1.32 V, 85 C.
+vntol=1e-4 carried the tt run past 43 ns, but a 100 ps limit with it stopped at 242.5 ns at ss, 1.08 V,
+0 C. In the accepted step before the 43.04 ns stop BUSY, the wordline and the write-enable path swung by
+0.6 to 0.9 V within 75 ps, so with trtol=20 a large limit lets whole gate transitions into one step, and
+the run stops where such a step fails. Over the first 62 ns at ff the 100 ps limit saved only 12% of the
+Newton iterations (5030 against 5701), because every step needs about three iterations even while the
+macro is asleep and the steps through an access need more.
 
 Modes check of Q ahead of test mode at the settling edge
 --------------------------------------------------------

@@ -54,54 +54,56 @@ generator and the whole replica column (its cells, trim load, RBL precharge and 
 `signoff/core.toml`'s layouts through their `layout` keys in `signoff/bagrbl.toml`. Everything else is
 schematic (leaf cells netlisted from xschem, SPICE levels above them, estimated wire loads), which is why
 `signoff` reports the macro's rows as met on the schematic. Every figure in the table below comes from the
-clean-clone `.ci/run` of commit d3cdc68 on 2026-12-25, which ended SIGNOFF OPEN with every transistor row
+clean-clone `.ci/run` of commit c0570f2 on 2026-12-25, which ended SIGNOFF OPEN with every transistor row
 met and only the rows of the parts not yet built open.
 
 | Row | Limit | Figure | Case | Status |
 |---|---|---|---|---|
-| access_time (read.access_ns, 1.08 V, 0 and 85 C) | at most 4.5 ns | 3.42 ns worst of 10 runs | ss, 0 C | met |
-| access_time_stretch | at most 3.0 ns | 3.42 ns | ss, 0 C | missed (stretch, gates nothing) |
-| split (split.split_mv, 10 fixed-seed samples a corner) | at least 80 mV | 625 mV worst of 50 runs with mismatch | sf, sample 2 | met |
-| wake_up (wake.wake_ns, 1.08 V, 0 and 85 C) | at most 30 ns | 15.5 ns worst of 10 runs, 11.2 to 12.5 ns in the other 9 | ss, 85 C | met |
+| access_time (read.access_ns, 1.08 V, 0 and 85 C) | at most 4.5 ns | 3.41 ns worst of 10 runs | ss, 0 C | met |
+| access_time_stretch | at most 3.0 ns | 3.41 ns | ss, 0 C | missed (stretch, gates nothing) |
+| split (split.split_mv, 10 fixed-seed samples a corner) | at least 80 mV | 592 mV worst of 50 runs with mismatch | sf, sample 9 | met |
+| wake_up (wake.wake_ns, 1.08 V, 0 and 85 C) | at most 30 ns | 12.52 ns worst of 10 runs, 11.15 to 12.48 ns in the other 9 | ss, 0 C | met |
 | standby (standby.array_na, ff, 1.32 V, 85 C) | at most 1000 nA | 421 nA | ff | met; the whole macro draws 859 nA asleep (macro_na) |
 | standby_stretch | at most 500 nA | 421 nA | ff | met (stretch) |
-| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.877 pJ | tt | met |
+| read_energy (energy.read_pj, tt, 1.2 V) | at most 3 pJ | 2.790 pJ | tt | met |
 | function_typical, function_corners (function.errors) | 0 | 0 in all 21 runs | every corner, 1.08 and 1.32 V, 0 and 85 C | met |
 | loop_startup (osc.start_ns, 1.08 and 1.32 V, test mode entered at code 3) | at most 20 ns | 18.14 ns worst of 10 runs | ss, 1.08 V, 0 C | met |
 | modes (modes.errors, tt), the project's own | 0 | 0 | tt | met |
 | pd_race (pd_race.errors, tt, PD -0.5 to +1.0 ns about a write edge), the project's own | 0 | 0 in 16 runs | tt | met |
 | counter_clock, signature_fit, model_agreement, logic_*, flow_* | | none | | pending: not built |
 
-The wake at ss, 85 C takes the second CLK edge after the release (the bench's edges come every 3 ns), so it
-reads 3 ns later than at the other corners, as in the run of 014b1ec (15.32 ns).
+Every wake takes the third CLK edge after the release (the bench's edges come every 3 ns). In the run of
+d3cdc68, with the kit's flops as address and data registers, the wake at ss, 85 C took the fourth and read
+15.5 ns.
 
 Other figures (drawn core unless marked):
 
 | Figure | Value | Run |
 |---|---|---|
-| Peak VDD current at wake (wake.peak_ma) | 1.53 to 2.58 mA over 10 runs | wake, 1.08 V, every corner at 0 and 85 C, clean-clone run of d3cdc68 |
-| Peak VDD current at sleep entry (wake.sleep_peak_ma) | 0.52 to 0.81 mA over the same runs | wake, 1.08 V, clean-clone run of d3cdc68 |
+| Peak VDD current at wake (wake.peak_ma) | 1.48 to 2.50 mA over 10 runs | wake, 1.08 V, every corner at 0 and 85 C, clean-clone run of c0570f2 |
+| Peak VDD current at sleep entry (wake.sleep_peak_ma) | 0.52 to 0.80 mA over the same runs | wake, 1.08 V, clean-clone run of c0570f2 |
 | Crowbar through the header at sleep entry | 0.27 mA at 0 C and 0.25 mA at 85 C (1.44 and 1.39 mA before the interlock) | wake, ff, 1.32 V, read from the saved VDD current, a919ba8 |
-| Lowest data bitline of a read (split.bitline_low_v) | -0.06 to 0.14 V over 50 runs | split, every corner with mismatch, clean-clone run of d3cdc68 |
+| Lowest data bitline of a read (split.bitline_low_v) | -0.05 to 0.15 V over 50 runs | split, every corner with mismatch, clean-clone run of c0570f2 |
 | Loop period at codes 3, 2, 1, 0 | 3.92, 3.80, 3.69, 3.60 ns | osc_codes, ss, 1.08 V, 0 C, circuit of 7401cde |
 | Loop period at codes 3, 2, 1, 0 | 2.41, 2.34, 2.27, 2.22 ns | osc_codes, tt, 1.2 V, 25 C, circuit of 7401cde |
 | Loop period at codes 3, 2, 1, 0; divided frequency at code 0 | 1.68, 1.64, 1.59, 1.55 ns; 160.9 MHz | osc_codes, ff, 1.32 V, 85 C, circuit of 7401cde |
-| Divided frequency at code 0, fastest | 169.1 MHz | osc, ff, 1.32 V, 0 C, clean-clone run of d3cdc68 |
-| Sense-amplifier decision, 50 mV split | 0.57 ns at ss | `signoff/core.toml` row on the extracted block, clean-clone run of d3cdc68 (0.35 ns at tt in the run of 014b1ec) |
+| Divided frequency at code 0, fastest | 169.0 MHz | osc, ff, 1.32 V, 0 C, clean-clone run of c0570f2 |
+| Loop period at codes 3 and 0 | 3.92 and 3.60 ns at ss, 1.08 V; 1.60 and 1.48 ns at ff, 1.32 V, 0 C | osc, clean-clone run of c0570f2 |
+| Sense-amplifier decision, 50 mV split | 0.57 ns at ss | `signoff/core.toml` row on the extracted block, clean-clone run of c0570f2 (0.35 ns at tt in the run of 014b1ec) |
 | Sense-amplifier offset, 3 sigma, 50 seeds | 39 mV at ss, 42 at sf, 44 at tt, 47 at fs, 52 at ff | `make crossings` and `benches/blocks/blocks.toml`, schematic of the sense amplifier as drawn (unchanged since 014b1ec) |
-| CLK to DONE low, ss, 1.08 V, 0 C | write 4.89 ns, read 4.58 ns at code 2; write 4.98 ns, read 4.64 ns at code 3 | read bench probed with a write and a read in turn, 7401cde |
+| CLK to DONE low, ss, 1.08 V, 0 C | write 4.86 ns, read 4.57 ns at code 2; write 4.95 ns, read 4.63 ns at code 3 | read bench probed with a write and a read in turn, c0570f2 (7401cde with the kit's flops: 4.89, 4.58, 4.98 and 4.64 ns) |
 | Access at code 3, ss, 1.08 V, 0 C | 3.50 ns (3.44 ns at the default code 2 in the same probe) | same probes, 7401cde; the access_time row reads the default code alone |
 
 The osc figures come at a 35 ps step limit. The divided frequency is a quarter of the loop frequency at
 code 0, and the osc bench prints divide_errors, the gaps between divider edges that do not hold exactly
-two replica wordline rises (0 in all 12 osc runs of the clean-clone run of d3cdc68, worked out afterwards
-from their saved waveforms, and 0 in the osc_codes runs above). The loop period differs by about 9% between codes 3 and 0 at ss, against 21% before the
+two replica wordline rises (0 in all 12 osc runs of the clean-clone run of c0570f2, and 0 in the osc_codes
+runs above). The loop period differs by about 9% between codes 3 and 0 at ss, against 21% before the
 restore was made faster, because the restore no longer waits on the trim units.
 
-The shortest cycle is 5.5 ns. At ss, 1.08 V, 0 C a write ends (DONE low) 4.89 ns after its clock edge at
-code 2 and 4.98 ns at code 3, and a read 4.58 and 4.64 ns, so the cycle is 10.4% over the slowest end
-(read bench probed with a write and a read in turn, drawn core, 7401cde). An edge that comes while an
-access is busy is ignored whole: BUSY disarms the edge detector while CLK is low, so neither the address
+The shortest cycle is 5.5 ns. At ss, 1.08 V, 0 C a write ends (DONE low) 4.86 ns after its clock edge at
+code 2 and 4.95 ns at code 3, and a read 4.57 and 4.63 ns, so the cycle is 11.1% over the slowest end
+(read bench probed with a write and a read in turn, drawn core, circuit of c0570f2). An edge that comes
+while an access is busy is ignored whole: BUSY disarms the edge detector while CLK is low, so neither the address
 nor the write-enable register is clocked. The function bench runs at 5.5 ns and waits 10 ns after each
 wake.
 
@@ -154,36 +156,48 @@ specification remain on `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
 Each macro testbench run is single-threaded. Minutes of one run (wall time of its run folder, eight runs in
 parallel on an eight-core machine, so each is slower than alone), from the clean-clone `.ci/run` of commit
-d3cdc68 on 2026-12-25, on an eight-core AMD EPYC (Zen 1, 2.0 GHz) virtual machine with nothing else running:
+c0570f2 on 2026-12-25, on an eight-core AMD EPYC (Zen 1, 2.0 GHz) virtual machine with nothing else running:
 
 | Bench | Runs in sign-off | Minutes a run | Minutes in all | Note |
 |---|---|---|---|---|
-| read | 10 | 1.7 to 2.2 | 19 | two reads of preset words after a wake |
-| split | 50 | 1.5 to 2.3 | 98 | two reads of preset complementary words; the run ends 4 ns after the second edge |
-| wake | 10 | 2.6 to 3.2 | 30 | 10 ns asleep |
-| standby | 1 | 3.2 | 3 | 20 us asleep from power-up |
-| energy | 1 | 2.8 | 3 | four reads of preset words |
-| function | 21 | 25.7 to 30.2 | 583 | 64 accesses at 5.5 ns, a power-down of 10 ns, 391 ns in all, trtol=20 |
-| osc | 12 | 4.3 to 5.5 | 59 | test-mode entry at code 3, then code 0, 35 ns after TM rises, 35 ps step limit |
-| modes | 1 | 6.8 | 7 | six mode-change cases |
-| pd_race | 16 | 1.7 to 2.5 | 32 | one PD offset a run |
-| signoff/core.toml | whole | 18 s wall | | DRC, LVS, extraction, four block rows, one fault |
-| osc_codes | not in sign-off | 9 to 11 (ss, tt, ff, three at a time) | | test-mode entry at code 3, then every code in turn |
+| read | 10 | 1.4 to 1.6 | 15 | two reads of preset words after a wake |
+| split | 50 | 1.3 to 1.9 | 76 | two reads of preset complementary words; the run ends 4 ns after the second edge |
+| wake | 10 | 2.0 to 2.4 | 22 | 10 ns asleep |
+| standby | 1 | 2.5 | 2.5 | 20 us asleep from power-up |
+| energy | 1 | 2.4 | 2.4 | four reads of preset words |
+| function | 21 | 20.0 to 24.4 | 463 | 64 accesses at 5.5 ns, a power-down of 10 ns, 391 ns in all, trtol=20 |
+| osc | 12 | 3.8 to 4.9 | 50 | test-mode entry at code 3, then code 0, 35 ns after TM rises, 35 ps step limit |
+| modes | 1 | 6.7 | 6.7 | six mode-change cases |
+| pd_race | 16 | 1.6 to 2.2 | 32 | one PD offset a run |
+| signoff/core.toml | whole | 15 s wall | | DRC, LVS, extraction, four block rows, one fault |
+| osc_codes | not in sign-off | 9 to 11 (ss, tt, ff, three at a time, circuit of 7401cde) | | test-mode entry at code 3, then every code in turn |
 | trim | not in sign-off | not run on this tree | | split at each code |
 
 The minutes in all are the summed wall times of the single-threaded run folders, each with a core of its
-own, so they stand close to CPU minutes. In all, CI needed about 834 such minutes, and the function bench,
-run at 21 corners, is 70% of it. The whole run took 106 minutes wall (6368 s), of which `signoff run
-signoff/bagrbl.toml` took 6327 s, and ended SIGNOFF OPEN. That is under CI's 120 minutes and over the
-90-minute aim (`signoff/pending`, function_time).
+own, so they stand close to CPU minutes. In all, CI needed about 669 such minutes, and the function bench,
+run at 21 corners, is 69% of it. The whole run took 85 minutes wall (5124 s), of which `signoff run
+signoff/bagrbl.toml` took 5087 s, and ended SIGNOFF OPEN. On the same kind of machine the run of d3cdc68
+needed 834 minutes and 106 minutes wall, and the landing run of 12e48d1 took 5845 s on the CI machine.
 
-Against the run of 6458af1 (852 minutes, 108 minutes wall), the function bench simulates 6% more (391
-against 368 ns, for the 5.5 ns cycle) and trtol=20 took 3 to 20% off a function run in the comparison
-runs, so a run takes about as long as before. The osc bench simulates 34% more (51 against 38 ns, for its
-second window), and the 35 ps limit takes 42% fewer steps, so its runs also take about as long as before. Larger
-step limits, which would have roughly halved a function run, stop on "timestep too small" with this
-circuit (next section). signoff starts the runs in the order of the rows, so the 21 function runs start
-about 22 minutes in, after read, split, wake, standby and energy.
+The 21 function runs of 64 accesses each are the locked rows' own, so a run's time is what is left to work
+on. It was measured on the function deck of 12e48d1's circuit (scratch runs, 2026-12-25). Device
+evaluation is 92% of the analysis (ngspice's matrix load time). One Newton iteration evaluated the 3802
+PSP transistors in about 31 ms with the run alone (8 us a transistor) and in about 38 ms with eight runs at
+once. Every 50 ps step takes about three iterations even while the macro is asleep, and an access takes
+about 555. Tolerances hardly move this: the first 16 ns took 993 to 1165 iterations over reltol 1e-3 to
+5e-3, vntol=1e-4, abstol=1e-9, trapezoidal integration and backward Euler. Larger step limits save about
+12% of the iterations and stop on "timestep too small" (next section). Huge pages for ngspice's heap
+(GLIBC_TUNABLES=glibc.malloc.hugetlb=1) gave no gain, and expanding and parsing the deck takes 17 to 21 s
+of every run.
+
+The address and data registers are therefore the project's own 22-device register (`cells/dff.sch`) in
+place of the kit's 32-device reset flop, which takes 200 of the 3802 transistors out of every macro run.
+Against the run of d3cdc68, read, split, wake, standby, function and osc took 16 to 26% less, energy 14%
+less, and modes and pd_race about as long. That is far more than the 5% of transistors; the Newton
+iterations of the CI runs were not counted, so how much of it the kit flops' internal nodes cost is not
+known. signoff starts
+the runs in the order of the rows, so the function runs start about 20 minutes in, after read, split, wake,
+standby and energy.
 
 ## Solver options
 
@@ -200,7 +214,10 @@ made on this tree's circuit (7401cde) before they were taken, are:
 
 Larger step limits and looser vntol and abstol stop the function bench with "timestep too small" at
 places that turn on small differences (`doc/failures.rst`, larger step limits stop the function bench
-again). The modes bench at ss gives 61 errors with either option set because its cases are timed for tt.
+again). On 12e48d1's circuit a 75 ps limit stopped at 43.04 ns at tt, also with rshunt=1e12, rshunt=1e10
+or itl4=100, and a 100 ps limit at 97.4 ns at ff, 1.32 V, 85 C and, with vntol=1e-4, at 242.5 ns at ss,
+1.08 V, 0 C. The modes bench at ss gives 61 errors with either option set because its cases are timed for
+tt.
 
 ## Repository
 
