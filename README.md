@@ -72,7 +72,8 @@ met and only the rows of the parts not yet built open.
 | pd_race (pd_race.errors, tt, PD -0.5 to +1.0 ns about a write edge), the project's own | 0 | 0 in 16 runs | tt | met |
 | counter_clock, signature_fit, model_agreement, logic_*, flow_* | | none | | pending: not built |
 
-Every wake takes the third CLK edge after the release (the bench's edges come every 3 ns). In the run of
+The bench's CLK edges come 3, 6, 9 and 12 ns after the release, so wake figures of 11.15 to 12.52 ns put
+every wake on the third edge (read from the figures, not from the waveforms). In the run of
 d3cdc68, with the kit's flops as address and data registers, the wake at ss, 85 C took the fourth and read
 15.5 ns.
 
@@ -91,7 +92,7 @@ Other figures (drawn core unless marked):
 | Loop period at codes 3 and 0 | 3.92 and 3.60 ns at ss, 1.08 V; 1.60 and 1.48 ns at ff, 1.32 V, 0 C | osc, clean-clone run of c0570f2 |
 | Sense-amplifier decision, 50 mV split | 0.57 ns at ss | `signoff/core.toml` row on the extracted block, clean-clone run of c0570f2 (0.35 ns at tt in the run of 014b1ec) |
 | Sense-amplifier offset, 3 sigma, 50 seeds | 39 mV at ss, 42 at sf, 44 at tt, 47 at fs, 52 at ff | `make crossings` and `benches/blocks/blocks.toml`, schematic of the sense amplifier as drawn (unchanged since 014b1ec) |
-| CLK to DONE low, ss, 1.08 V, 0 C | write 4.86 ns, read 4.57 ns at code 2; write 4.95 ns, read 4.63 ns at code 3 | read bench probed with a write and a read in turn, c0570f2 (7401cde with the kit's flops: 4.89, 4.58, 4.98 and 4.64 ns) |
+| CLK to DONE low, ss, 1.08 V, 0 C | write 4.86 ns, read 4.57 ns at code 2; write 4.95 ns, read 4.63 ns at code 3 | scratch run of the read deck with a write and a read in turn, drawn core extracted, c0570f2 (7401cde with the kit's flops: 4.89, 4.58, 4.98 and 4.64 ns) |
 | Access at code 3, ss, 1.08 V, 0 C | 3.50 ns (3.44 ns at the default code 2 in the same probe) | same probes, 7401cde; the access_time row reads the default code alone |
 
 The osc figures come at a 35 ps step limit. The divided frequency is a quarter of the loop frequency at
@@ -102,7 +103,8 @@ restore was made faster, because the restore no longer waits on the trim units.
 
 The shortest cycle is 5.5 ns. At ss, 1.08 V, 0 C a write ends (DONE low) 4.86 ns after its clock edge at
 code 2 and 4.95 ns at code 3, and a read 4.57 and 4.63 ns, so the cycle is 11.1% over the slowest end
-(read bench probed with a write and a read in turn, drawn core, circuit of c0570f2). An edge that comes
+(scratch run of the read deck with a write and a read in turn, drawn core extracted, circuit of c0570f2).
+An edge that comes
 while an access is busy is ignored whole: BUSY disarms the edge detector while CLK is low, so neither the address
 nor the write-enable register is clocked. The function bench runs at 5.5 ns and waits 10 ns after each
 wake.
@@ -180,7 +182,8 @@ signoff/bagrbl.toml` took 5087 s, and ended SIGNOFF OPEN. On the same kind of ma
 needed 834 minutes and 106 minutes wall, and the landing run of 12e48d1 took 5845 s on the CI machine.
 
 The 21 function runs of 64 accesses each are the locked rows' own, so a run's time is what is left to work
-on. It was measured on the function deck of 12e48d1's circuit (scratch runs, 2026-12-25). Device
+on. It was measured on the function deck of 12e48d1's circuit at ff, 1.32 V, 85 C, drawn core extracted
+(scratch ngspice runs of the deck that `signoff sim` writes, 2026-12-25). Device
 evaluation is 92% of the analysis (ngspice's matrix load time). One Newton iteration evaluated the 3802
 PSP transistors in about 31 ms with the run alone (8 us a transistor) and in about 38 ms with eight runs at
 once. Every 50 ps step takes about three iterations even while the macro is asleep, and an access takes
@@ -195,9 +198,8 @@ place of the kit's 32-device reset flop, which takes 200 of the 3802 transistors
 Against the run of d3cdc68, read, split, wake, standby, function and osc took 16 to 26% less, energy 14%
 less, and modes and pd_race about as long. That is far more than the 5% of transistors; the Newton
 iterations of the CI runs were not counted, so how much of it the kit flops' internal nodes cost is not
-known. signoff starts
-the runs in the order of the rows, so the function runs start about 20 minutes in, after read, split, wake,
-standby and energy.
+known. signoff starts the runs in the order of the rows, so the function runs start about 20 minutes in,
+after read, split, wake, standby and energy.
 
 ## Solver options
 
