@@ -7,10 +7,10 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists stim test checkerboard signoff block layout clean
+.PHONY: all setup netlists stim counter test checkerboard signoff block layout clean
 .DELETE_ON_ERROR:
 
-all: setup netlists stim
+all: setup netlists stim counter
 
 # python packages the post-processing and tests import
 setup: $(VENV)/.done
@@ -23,6 +23,12 @@ $(VENV)/.done:
 netlists: build/netlist/leaves.spice
 
 stim: build/stim/function_pins.sp
+
+# the test-mode counter mapped onto the kit's cells, and its idle view for runs without test mode
+counter: build/counter/bagrbl_counter.sp
+
+build/counter/bagrbl_counter.sp: rtl/bagrbl_counter.sv py/map_counter.py
+	python3 py/map_counter.py rtl/bagrbl_counter.sv build/counter
 
 build/stim/function_pins.sp: py/make_stim.py $(wildcard py/bagrbl/*.py)
 	python3 py/make_stim.py build/stim
@@ -88,6 +94,8 @@ crossings: netlists
 	  tail -n 4 build/crossings-$$bench.log; \
 	done; \
 	exit $$status
+
+include model/model.mk
 
 clean:
 	rm -rf build

@@ -5,6 +5,8 @@ bagrbl function: checkerboard and inverse, power-down right after the last write
 .include ../spice/decoder.sp
 .include ../spice/column.sp
 .include ../spice/replica.sp
+* test mode never starts, so the counter takes its idle view (outputs tied low, mapped input load)
+.include ../build/counter/bagrbl_counter_idle.sp
 .include ../spice/bagrbl.sp
 .include harness.sp
 .include ../build/stim/function_init.sp

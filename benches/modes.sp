@@ -5,6 +5,7 @@ bagrbl modes: test mode entry and exit, PD and TM against clock edges
 .include ../spice/decoder.sp
 .include ../spice/column.sp
 .include ../spice/replica.sp
+.include ../build/counter/bagrbl_counter.sp
 .include ../spice/bagrbl.sp
 .include harness.sp
 .include ../build/stim/modes_init.sp

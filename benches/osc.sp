@@ -5,6 +5,7 @@ bagrbl osc: test-mode entry and start-up at the heaviest trim code, then the loo
 .include ../spice/decoder.sp
 .include ../spice/column.sp
 .include ../spice/replica.sp
+.include ../build/counter/bagrbl_counter.sp
 .include ../spice/bagrbl.sp
 .include harness.sp
 .include ../build/stim/osc_init.sp
@@ -22,16 +23,21 @@ xb s_clk s_pd s_tm s_we s_trim0 s_trim1 s_a0 s_a1 s_a2 s_a3
 
 * klu: the same steps and access time as the default solver on the read bench (tt, 1.08 V, 0 C), 12% less CPU
 .option method=gear reltol=2e-3 klu
-* 35 ps against 20 ps: 42% fewer steps, and start-up and periods up to 0.96% longer at tt and ss, 1.08 V
-.tran 35p {tstop} uic
-.save v(clk) v(tm) v(xb.xm.div) v(xb.xm.rwl)
+* 50 ps against 35 ps with the counter in the macro: 12% less CPU at tt, 1.08 V, 25 C and 21% at ss,
+* 1.08 V, 0 C; start-up 0.55% and 0.58% longer, loop periods 0.4% to 1.2% longer, the same counts
+.tran 50p {tstop} uic
+.save v(clk) v(tm) v(xb.xm.div) v(xb.xm.rwl) v(xb.xm.cnt_div) v(xb.xm.xcnt.open) v(xb.xm.xcnt.counting)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 .control
 run
 let div = v(xb.xm.div)
 let rwl = v(xb.xm.rwl)
+let cnt_div = v(xb.xm.cnt_div)
+let cnt_open = v(xb.xm.xcnt.open)
+let cnt_counting = v(xb.xm.xcnt.counting)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt clk tm div rwl
+wrdata waves.txt clk tm div rwl cnt_div cnt_open cnt_counting q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .endc
 .end

@@ -5,6 +5,8 @@ bagrbl pd_race: PD rising pd_ns after a write's clock edge, then a wake and a re
 .include ../spice/decoder.sp
 .include ../spice/column.sp
 .include ../spice/replica.sp
+* test mode never starts, so the counter takes its idle view (outputs tied low, mapped input load)
+.include ../build/counter/bagrbl_counter_idle.sp
 .include ../spice/bagrbl.sp
 .include harness.sp
 .param vdd=1.2

@@ -5,6 +5,7 @@ bagrbl standby: array current with the macro asleep from power-up, settled, and 
 .include ../spice/decoder.sp
 .include ../spice/column.sp
 .include ../spice/replica.sp
+.include ../build/counter/bagrbl_counter.sp
 .include ../spice/bagrbl.sp
 .include harness.sp
 .include ../build/stim/standby_init.sp

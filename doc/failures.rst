@@ -448,3 +448,31 @@ collapsed VDDP, connected a data pin held high to the well, and the forward-bias
 (the post-processing requires VDDP collapsed when PD falls). D now enters through an inverter, on gates
 alone, as in the kit's cells, and the output stage is driven from the slave's second node to keep the
 polarity (22 devices).
+
+Counter window one clock too long
+---------------------------------
+
+The first counter RTL opened its window with the timer at 0 and closed it one clock after the timer reached
+2**A, so a window lasted 2**A + 1 tester clocks and a count divided by 2**A clocks read high by one part in
+2**A. The Icarus logic bench (``tests/logic/tb_logic.sv``) showed it at A = 12: 9423 counts where 4096
+clocks held 9421 divided edges. The timer now starts at 1 as the window opens, and the bench holds the
+window to exactly 2**A clocks.
+
+Counter cleared from a synchroniser's first stage
+-------------------------------------------------
+
+A later version cleared the count on ``open_meta && !counting``, so the first register of the window's
+synchroniser fed the clear of about twenty registers, where a metastable value could spread. Logic
+simulation cannot show this; it was found by reading the RTL. The clear now comes from the second stage
+and the register after it (``counting && !counting_last``), and that edge loads 1 so the count is unchanged.
+
+Counter window held for the synchroniser's acknowledge
+------------------------------------------------------
+
+Not a failure but a choice undone. The window was first held open until the divided domain's start had come
+back through the second synchroniser, so a window shorter than the synchroniser's delay could not be lost.
+At ss, 1.08 V the divided clock has a period of about 15 ns. Worked through the edge times of the ss,
+1.08 V osc run of c0570f2, the hold let the count end up to 77 ns after test-mode entry, against about
+62 ns without it, and every osc run would have had to last that long. The synchroniser back
+into the clock domain now carries the divided clock's first edge instead, so the window opens only once the
+loop runs, and the datasheet asks for a window of at least two divided periods.

@@ -1,6 +1,7 @@
 """Post-processing of the macro testbenches: reads waves.txt in the run folder and prints the figures."""
 
 import os
+import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -9,6 +10,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bagrbl import measures, programs  # noqa: E402
 from bagrbl.waves import VoidFigure, Waves  # noqa: E402
+
+
+CLOCKS = Path(__file__).resolve().parent.parent / "flow" / "clocks.tcl"
+
+
+def counter_clock_mhz(path=CLOCKS):
+    """The divided clock that the counter's constraints time it at, from the flow's clock file."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise VoidFigure(f"no counter clock file: {error}")
+    found = re.findall(r"^set div_clk_period_ns\s+([0-9.]+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise VoidFigure(f"{path} sets div_clk_period_ns {len(found)} times")
+    period = float(found[0])
+    if period <= 0:
+        raise VoidFigure(f"{path} gives a period of {period} ns")
+    return 1e3 / period
 
 
 def supply():
@@ -125,6 +144,13 @@ def osc(waves, vdd, program=programs.osc):
         if not any(begin * 1e-9 < edge < end * 1e-9 for edge in div_edges):
             raise VoidFigure("the divided loop made no edge at code 0")
         figures["div_mhz_code0"] = 1e-6 / (4 * loop[0])
+        figures["counter_margin_pct"] = measures.counter_margin_pct(counter_clock_mhz(), figures["div_mhz_code0"])
+    # the count on Q must agree within one with the divided edges seen while the window was open
+    count, edges = measures.counted_window(waves, vdd, entry)
+    if abs(count - edges) > 1:
+        raise VoidFigure(f"Q counted {count} while the divided clock made {edges} edges in the window")
+    figures["count"] = count
+    figures["count_edges"] = edges
     ordered = [loop[code] for code in sorted(loop)]
     if len(ordered) > 1:
         figures["code_order_errors"] = sum(1 for a, b in zip(ordered, ordered[1:]) if b <= a)

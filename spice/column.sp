@@ -1,5 +1,5 @@
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_N D WEN SE CLEAR QEN Q VDDP VDDA VDD VSS
++ PRE_N D WEN SE CLEAR QEN CNT TEN Q VDDP VDDA VDD VSS
 
 * cells
 x0 bl blb WL0 VDDA VSS VSS bitcell
@@ -27,5 +27,5 @@ cblb blb VSS 8f
 xpre bl blb PRE_N VDDP precharge
 xwrite bl blb D WEN VDDP VSS write_driver
 xsense bl blb SE CLEAR bit VDDP VSS sense_amp
-xq bit QEN Q VDD VSS qout
+xq bit QEN CNT TEN Q VDD VSS qout
 .ends column

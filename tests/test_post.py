@@ -17,21 +17,28 @@ def square(time, period, start):
 DIV_DELAY_NS = 0.2
 
 
-def osc_waves(periods_ns, start_delay_ns=0.0, program=programs.osc_codes, halving_at_code0=2):
-    """The loop at each window's period, and the divider toggling 0.2 ns after every second wordline rise
-    from the first rise after start_delay_ns (after every halving_at_code0-th rise at code 0)."""
+def osc_waves(periods_ns, start_delay_ns=0.0, program=programs.osc_codes, halving_at_code0=2,
+              window_ns=(12.5, 32.5), count_error=0, counting_at_end=False):
+    """The loop at each window's period (the last one's until the end), and the divider toggling 0.2 ns
+    after every second wordline rise from the first rise after start_delay_ns (after every
+    halving_at_code0-th rise at code 0). The counter's window is open over window_ns after TM, and Q
+    ends on its divided edges plus count_error."""
     schedule = program()
     time = np.arange(0.0, schedule.end_ns * 1e-9 + STEP / 2, STEP)
     tm = np.where(time >= schedule.tm_ns * 1e-9, VDD, 0.0)
     rwl = np.zeros_like(time)
     rises = []
-    for (code, begin, end), period in zip(schedule.windows, periods_ns):
+    windows = list(schedule.windows)
+    code, begin, _ = windows[-1]
+    windows[-1] = (code, begin, schedule.end_ns)
+    for (code, begin, end), period in zip(windows, periods_ns):
         inside = (time >= begin * 1e-9) & (time < end * 1e-9)
         rwl = np.where(inside, square(time, period * 1e-9, begin * 1e-9), rwl)
         rises += [(begin + k * period, code) for k in range(int((end - begin) / period) + 1)
                   if begin + k * period < end]
     div = np.zeros_like(time)
     level, count = 0.0, 0
+    div_rises = []
     for rise, code in rises:
         if rise < schedule.tm_ns + start_delay_ns:
             continue
@@ -39,8 +46,19 @@ def osc_waves(periods_ns, start_delay_ns=0.0, program=programs.osc_codes, halvin
         if count == 1 or (count - 1) % (halving_at_code0 if code == 0 else 2) == 0:
             level = VDD - level
             div = np.where(time >= (rise + DIV_DELAY_NS) * 1e-9, level, div)
-    names = ["time", "clk", "tm", "div", "rwl"]
-    return Waves(names, np.column_stack([time, np.zeros_like(time), tm, div, rwl]))
+            if level > 0:
+                div_rises.append(rise + DIV_DELAY_NS)
+    opened, closed = (schedule.tm_ns + window_ns[0], schedule.tm_ns + window_ns[1])
+    window = (time >= opened * 1e-9) & (time < closed * 1e-9)
+    counted = sum(1 for rise in div_rises if opened < rise < closed) + count_error
+    counting = np.where(window, VDD, 0.0) if not counting_at_end else np.where(time >= opened * 1e-9, VDD, 0.0)
+    settled = time >= (closed + 1.0) * 1e-9
+    columns = [time, np.zeros_like(time), tm, div, rwl, div, np.where(window, VDD, 0.0), counting]
+    names = ["time", "clk", "tm", "div", "rwl", "cnt_div", "cnt_open", "cnt_counting"]
+    for bit in range(16):
+        columns.append(np.where(settled, VDD * ((counted >> bit) & 1), 0.0))
+        names.append(f"q{bit}")
+    return Waves(names, np.column_stack(columns))
 
 
 def test_osc_sign_off_bench_starts_at_code_3_and_ends_at_code_0():
@@ -103,3 +121,54 @@ def test_osc_voids_a_run_of_the_wrong_length():
     cut = waves.until(waves.end - 5e-9)
     with pytest.raises(VoidFigure):
         post.osc_codes(cut, VDD)
+
+
+def test_osc_counter_known_answer():
+    figures = post.osc(osc_waves([2.4, 2.0], program=programs.osc, window_ns=(12.5, 32.5)), VDD)
+    # divided rises 0.2 ns after TM, then 9.6 ns apart at code 3 and 8 ns apart at code 0 (from 27.2 ns)
+    assert figures["count_edges"] == 2
+    assert figures["count"] == 2
+    figures = post.osc(osc_waves([2.4, 2.0], program=programs.osc, window_ns=(5.0, 60.0)), VDD)
+    assert figures["count_edges"] == 7
+    assert figures["count"] == 7
+
+
+def test_osc_counter_within_one_passes_and_two_off_voids():
+    figures = post.osc(osc_waves([2.4, 2.0], program=programs.osc, window_ns=(5.0, 60.0), count_error=1), VDD)
+    assert figures["count"] == 8
+    for error in (2, -2):
+        with pytest.raises(VoidFigure):
+            post.osc(osc_waves([2.4, 2.0], program=programs.osc, window_ns=(5.0, 60.0), count_error=error), VDD)
+
+
+def test_osc_counter_voids_a_count_still_running():
+    with pytest.raises(VoidFigure):
+        post.osc(osc_waves([2.4, 2.0], program=programs.osc, counting_at_end=True), VDD)
+
+
+def test_osc_counter_voids_a_window_that_never_closes():
+    schedule = programs.osc()
+    with pytest.raises(VoidFigure):
+        post.osc(osc_waves([2.4, 2.0], program=programs.osc, window_ns=(12.5, schedule.end_ns + 5)), VDD)
+
+
+def test_osc_counter_margin_known_answer():
+    figures = post.osc(osc_waves([2.4, 2.0], program=programs.osc), VDD)
+    clock_mhz = post.counter_clock_mhz()
+    assert figures["counter_margin_pct"] == pytest.approx(100 * clock_mhz / (1.2 * 125.0) - 100, rel=0.02)
+    # 400 MHz against 1.2 times 125 MHz
+    assert post.measures.counter_margin_pct(400.0, 125.0) == pytest.approx(166.67, abs=0.01)
+    assert post.measures.counter_margin_pct(125.0, 400.0) == pytest.approx(-73.96, abs=0.01)
+
+
+def test_counter_clock_file(tmp_path):
+    path = tmp_path / "clocks.tcl"
+    path.write_text("set clk_period_ns 5.0\nset div_clk_period_ns 2.5\n")
+    assert post.counter_clock_mhz(path) == pytest.approx(400.0)
+    for text in ("set clk_period_ns 5.0\n", "set div_clk_period_ns 2.5\nset div_clk_period_ns 3\n",
+                 "set div_clk_period_ns fast\n", "set div_clk_period_ns 0\n"):
+        path.write_text(text)
+        with pytest.raises(VoidFigure):
+            post.counter_clock_mhz(path)
+    with pytest.raises(VoidFigure):
+        post.counter_clock_mhz(tmp_path / "missing.tcl")

@@ -63,7 +63,7 @@ cse se 0 13f
 cq q 0 25f
 
 xcol wl0 wl1 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff
-+ pre_n d wen se rst qen q vddp vdda vdd 0 column
++ pre_n d wen se rst qen 0 0 q vddp vdda vdd 0 column
 
 * rows 0 and 1 start opposite to the data written, the rest alternate
 .ic v(xcol.x0.q)=0 v(xcol.x0.qb)={vdd} v(xcol.x1.q)={vdd} v(xcol.x1.qb)=0

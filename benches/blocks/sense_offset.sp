@@ -28,7 +28,7 @@ cse se 0 28f
 
 * one amplifier a run, so each mismatch sample is one draw; loaded by its output gate
 xsa bl blb se rst bit vdd 0 sense_amp
-xq bit vdd q vdd 0 qout
+xq bit vdd 0 0 q vdd 0 qout
 cq q 0 25f
 
 .tran 50p {ramp_end+2n}

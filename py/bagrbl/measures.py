@@ -387,3 +387,30 @@ def pd_race_errors(waves, schedule, vdd, strobe_after_ns=2.75):
     if unknown or word not in (schedule.old_word, schedule.new_word):
         return 1
     return 0
+
+
+def counted_window(waves, vdd, start):
+    """Q at the end of the run as a count, and the counter's clock edges while its window was open.
+    The window must have opened and closed once after start, and counting must have stopped."""
+    level = vdd / 2
+    opened = rising_edges(waves, "cnt_open", level, start, waves.end)
+    closed = falling_edges(waves, "cnt_open", level, start, waves.end)
+    if len(opened) != 1 or len(closed) != 1 or closed[0] < opened[0]:
+        raise VoidFigure(f"the counter's window opened {len(opened)} and closed {len(closed)} times")
+    if waves.at("cnt_counting", waves.end) > LOW_FRACTION * vdd:
+        raise VoidFigure("the counter was still counting at the end of the run")
+    count, unknown = word_at(waves, waves.end, vdd)
+    if unknown:
+        raise VoidFigure(f"Q bits {unknown:#06x} sit between the logic levels at the end of the run")
+    edges = rising_edges(waves, "cnt_div", level, opened[0], closed[0])
+    return count, len(edges)
+
+
+COUNTER_CLOCK_FACTOR = 1.2
+
+
+def counter_margin_pct(clock_mhz, divided_mhz):
+    """How far the counter's constrained clock lies above 1.2 times the divided loop frequency."""
+    if clock_mhz <= 0 or divided_mhz <= 0:
+        raise VoidFigure("a clock frequency is not positive")
+    return 100.0 * clock_mhz / (COUNTER_CLOCK_FACTOR * divided_mhz) - 100.0

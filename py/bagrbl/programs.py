@@ -131,16 +131,22 @@ def standby():
 OSC_START_WINDOW_NS = 21.0
 OSC_WINDOW_NS = 14.0
 OSC_CODES_WINDOW_NS = 20.0
+# the counter's window in test mode: 2**OSC_COUNT_A tester clocks of OSC_CLOCK_NS, no faster than the
+# counter's clock constraint; the run lasts until the count is final at the slowest corner
+OSC_COUNT_A = 1
+OSC_CLOCK_NS = 5.0
+OSC_COUNT_NS = 66.0
 
 
-def osc(codes=(3, 0), window_ns=OSC_WINDOW_NS):
+def osc(codes=(3, 0), window_ns=OSC_WINDOW_NS, count_ns=OSC_COUNT_NS):
     """Test mode entered at the heaviest trim code, whose window holds the start-up, then the code
-    stepped down window by window. The sign-off bench ends at code 0, the fastest loop."""
+    stepped down window by window. The sign-off bench ends at code 0, the fastest loop. The tester
+    clock runs through test mode, so the counter counts the divided loop over a short window."""
     program = Program(ACCESS_PERIOD_NS, trim=codes[0])
     program.wake(WAKE_SETTLE_NS)
     schedule = program.schedule
     start = program.time_ns
-    schedule.set(start, TM=1)
+    schedule.set(start, TM=1, **{f"A{i}": (OSC_COUNT_A >> i) & 1 for i in range(4)})
     schedule.tm_ns = start
     schedule.windows = []
     begin = start
@@ -149,7 +155,13 @@ def osc(codes=(3, 0), window_ns=OSC_WINDOW_NS):
         schedule.set(begin, TRIM0=code & 1, TRIM1=code >> 1)
         schedule.windows.append((code, begin, begin + length))
         begin += length
-    schedule.end_ns = begin
+    schedule.end_ns = max(begin, start + count_ns)
+    # first rising edge half a clock after TM, once test mode has taken over the clock
+    edge = start + OSC_CLOCK_NS / 2
+    while edge + OSC_CLOCK_NS / 2 < schedule.end_ns:
+        schedule.set(edge, CLK=1)
+        schedule.set(edge + OSC_CLOCK_NS / 2, CLK=0)
+        edge += OSC_CLOCK_NS
     return schedule
 
 

@@ -1,0 +1,18 @@
+// unequal stage delays for the tests of tb_access
+`define BAGRBL_CLK_TO_BUSY_NS 0.31
+`define BAGRBL_BUSY_TO_WL_NS 0.47
+`define BAGRBL_WL_TO_TRIP_NS_0 0.12
+`define BAGRBL_WL_TO_TRIP_NS_1 0.23
+`define BAGRBL_WL_TO_TRIP_NS_2 0.41
+`define BAGRBL_WL_TO_TRIP_NS_3 0.66
+`define BAGRBL_TRIP_TO_SE_NS 0.19
+`define BAGRBL_SE_TO_Q_NS 0.58
+`define BAGRBL_READ_DONE_NS 3.9
+`define BAGRBL_WRITE_DONE_NS 4.2
+`define BAGRBL_SLEEP_NS 1.3
+`define BAGRBL_WAKE_NS 7.7
+`define BAGRBL_LOOP_PERIOD_NS_0 1.9
+`define BAGRBL_LOOP_PERIOD_NS_1 2.1
+`define BAGRBL_LOOP_PERIOD_NS_2 2.6
+`define BAGRBL_LOOP_PERIOD_NS_3 3.3
+`define BAGRBL_LOOP_START_NS 5.5

@@ -26,26 +26,61 @@ precharge and sense amplifier) is also drawn in Magic from `layout/core.tcl`, de
         |    row drivers,   v                                   v
         |    clamps)      precharge, write driver,          SE generator -- TM closes the ring
         |                 StrongARM sense amplifier <-- se -----'      |
-        |                   | bit                               divide by 4 --> counter (not built)
-        v                   v
-  always-on (VDD): header, sleep latch, wake reset, clamp drive, Q gate ---> Q[15:0]
+        |                   | bit                               divide by 4 --> counter (CLK, A)
+        v                   v                                                     | count
+  always-on (VDD): header, sleep latch, wake reset, clamp drive, Q select <-------'  ---> Q[15:0]
 ```
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | A rising edge starts an access. Ignored while asleep, in test mode, after test mode until RBL has recovered, while an access is busy, and until it has been low once after a wake. The shortest cycle is 5.5 ns. |
-| A[3:0] | in | Word address, captured at CLK. |
+| CLK | in | A rising edge starts an access. Ignored while asleep, in test mode, after test mode until RBL has recovered, while an access is busy, and until it has been low once after a wake. The shortest cycle is 5.5 ns. In test mode it is the counter's window clock, with a period of at least 5.0 ns. |
+| A[3:0] | in | Word address, captured at CLK. In test mode it sets the counter's window to 2^A clock cycles. |
 | D[15:0] | in | Write data, captured at CLK. The data registers are clocked only on writes. |
 | WE | in | 1 writes D, 0 reads. Captured at CLK. |
 | PD | in | 1 powers the periphery down once no access is in flight. It must be 1 while VDD ramps up. |
 | TRIM[1:0] | in | Replica load code. Code 0 is the lightest; the default is 2. It may change while the macro is idle or in test mode. |
-| TM | in | 1 selects test mode once idle; the replica ring runs. |
-| Q[15:0] | out | Data of the last read, held through writes; 0 while asleep, in test mode, and after test mode until the next read. |
+| TM | in | 1 selects test mode once idle; the replica ring runs and its divided frequency is counted. |
+| Q[15:0] | out | Data of the last read, held through writes; the count in test mode; 0 while asleep and after test mode until the next read. |
 | VDD | supply | Always-on control and the header's source. |
 | VDDA | supply | The array cells alone; tied to VDD on the chip. |
 | VSS | ground | Common ground. |
+
+## Test mode and the counter
+
+In test mode the replica bitline and the SE generator close into a ring. Its frequency, divided by four, is
+counted over a window of tester clocks, and the count appears on Q. A tester measures one trim code as
+follows.
+
+| Step | Pins |
+|---|---|
+| Wake the macro | PD = 0 |
+| Choose the code and the window | TRIM[1:0] = code, A[3:0] = window exponent, both static until the count is read |
+| Start | TM = 1, then a free-running CLK with a period of at least 5.0 ns |
+| Read | Q[15:0], once 2^A + 4 CLK cycles and six divided periods have passed since TM rose (the synchroniser and the carries take the divided periods) |
+| Next code | TM = 0, which clears the counter and returns Q to 0, then change TRIM or A and raise TM again |
+
+The window opens on the third rising CLK edge after test mode starts, or two edges after the divided
+loop's first edge if that is later, and lasts exactly 2^A CLK cycles. Every rising edge of the divided
+loop inside the window is counted, to within one because of the synchronisers, so the loop frequency is
+4 · count / (2^A · T_CLK). The count grows on Q while the window is open and is held until TM falls. It
+saturates at 65535, and a count of 65535 means that the window was too long for the code. The divided
+frequency is at most 169 MHz (ff, 1.32 V, 0 C, code 0, run of c0570f2), so 2^A · T_CLK must stay below
+about 380 us; with a 10 MHz tester clock A may be at most 11. The window should last at least two divided
+periods, about 30 ns at ss, 1.08 V.
+
+The counter is `rtl/bagrbl_counter.sv`: a window timer on CLK, two-register synchronisers from CLK into the
+divided clock's domain and from there back, and a 16-bit saturating count with a registered carry every
+four bits. It is held in reset while TM is 0 or the macro sleeps. In the transistor-level macro it is
+Yosys's mapping of the RTL onto the kit's standard cells (`make counter`, written by `py/map_counter.py`
+into `build/counter`, not committed), clocked by CLK gated with test mode and by a buffered divider output.
+The benches in which test mode never starts (function, read, split, energy, wake, pd_race, trim) take its
+idle view from the same mapping instead: its outputs tied low by the kit's tie cells, as the reset holds
+them, and each input loaded with the mapped cells' pin capacitance from the kit's typical Liberty. The
+osc, osc_codes, modes and standby benches run the mapped counter. The counter's timing is closed by
+`flow/` in the kit's stock OpenROAD flow; the one clock constant (`flow/clocks.tcl`, a 2.5 ns divided
+clock) is read by the flow's constraints and by the osc bench's counter margin.
 
 ## Results
 
