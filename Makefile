@@ -97,5 +97,11 @@ crossings: netlists
 
 include model/model.mk
 
+# the model's stage delays at the typical corner; the wake comes from the start of a transistor read
+.PHONY: model-params
+model-params: all layout
+	signoff sim signoff/bagrbl.toml model_params --corner tt --at vdd=1.2 --at temp=25 --out build/model-params
+	cp build/model-params/spec/model_params/tt_temp_25.0_vdd_1.2/bagrbl_params.svh model/bagrbl_params.svh
+
 clean:
 	rm -rf build

@@ -5,13 +5,17 @@
 `endif
 
 // memory test patterns on the model at the shortest cycle: each edge comes exactly at the
-// previous access's DONE
+// previous write's DONE, or once the previous read's word is on Q and its DONE has passed
 module tb_patterns;
 
   localparam real ReadDone = `BAGRBL_READ_DONE_NS;
   localparam real WriteDone = `BAGRBL_WRITE_DONE_NS;
   localparam real WakeNs = `BAGRBL_WAKE_NS;
   localparam real Setup = 0.2;
+  // access at the default trim code, which the patterns use
+  localparam real Access = `BAGRBL_CLK_TO_BUSY_NS + `BAGRBL_BUSY_TO_WL_NS + `BAGRBL_WL_TO_TRIP_NS_2
+                           + `BAGRBL_TRIP_TO_SE_NS + `BAGRBL_SE_TO_Q_NS;
+  localparam real ReadCycle = ReadDone > Access + 2.0 * Setup ? ReadDone : Access + 2.0 * Setup;
 
   logic clk = 1'b0;
   logic [3:0] a = '0;
@@ -62,7 +66,7 @@ module tb_patterns;
     #(Setup);
     clk = 1'b1;
     edge_at = $realtime;
-    next_edge = edge_at + (write ? WriteDone : ReadDone);
+    next_edge = edge_at + (write ? WriteDone : ReadCycle);
     #((next_edge - edge_at - Setup) / 2.0);
     clk = 1'b0;
   endtask
