@@ -476,3 +476,12 @@ At ss, 1.08 V the divided clock has a period of about 15 ns. Worked through the 
 62 ns without it, and every osc run would have had to last that long. The synchroniser back
 into the clock domain now carries the divided clock's first edge instead, so the window opens only once the
 loop runs, and the datasheet asks for a window of at least two divided periods.
+
+Long patterns read every word one access late
+---------------------------------------------
+
+With the parameters from the block decks, the model's patterns gave 1291 errors: each read's word was
+checked just before the next edge, which the bench put at READ_DONE, but a read's word reaches Q after
+BUSY has fallen (access 2.12 ns, READ_DONE 2.00 ns at tt). The hand-set parameters had hidden it. The bench
+now puts a read's next edge at the later of READ_DONE and the access plus 0.4 ns, and all six patterns give
+0 errors. The model was right; the bench sampled too early.
