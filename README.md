@@ -284,7 +284,7 @@ took 100 minutes wall (6000 s), of which `signoff run signoff/bagrbl.toml` took 
 rows, 319 s for the faults), and ended SIGNOFF OPEN. The run of c0570f2 needed 669 minutes and 85 minutes
 wall; the counter in the osc runs (82 ns instead of 51, and 2382 more transistors: 2276 in the mapped counter,
 106 in its gates and the count select) added 57 minutes of them, and the model bench with its fault about
-28. The osc runs start after the function runs: the first had started 61 minutes in and five of the
+28. The osc runs start after the function runs: the first had started by 61 minutes in and five of the
 twelve 71 minutes in, so they finish last.
 
 The 21 function runs of 64 accesses each are the locked rows' own, so a run's time is what is left to work
