@@ -482,6 +482,8 @@ Long patterns read every word one access late
 
 With the parameters from the block decks, the model's patterns gave 1291 errors: each read's word was
 checked just before the next edge, which the bench put at READ_DONE, but a read's word reaches Q after
-BUSY has fallen (access 2.12 ns, READ_DONE 2.00 ns at tt). The hand-set parameters had hidden it. The bench
-now puts a read's next edge at the later of READ_DONE and the access plus 0.4 ns, and all six patterns give
-0 errors. The model was right; the bench sampled too early.
+BUSY has fallen (access 2.12 ns, READ_DONE 2.00 ns at tt). The hand-set parameters had hidden it. A first
+mend moved each read's next edge out to its access plus 0.4 ns, which gave 0 errors but no longer ran the
+patterns at the shortest cycle. The bench now keeps every edge at the previous access's DONE and checks
+each read's word 0.1 ns after its own access time, from a queue of pending checks, and all six patterns
+give 0 errors. The model was right; the bench sampled at the wrong time.

@@ -199,16 +199,6 @@ def crossing(waves, name, level, after, before=None, rising=True):
     return found
 
 
-def crossings(waves, name, level, after, before=None, rising=True):
-    found = []
-    while True:
-        edge = waves.crossing(name, level, after, before, rising)
-        if edge is None:
-            return found
-        found.append(edge)
-        after = edge
-
-
 def trim_code(waves, time, level):
     return int(waves.at("trim0", time) > level) + 2 * int(waves.at("trim1", time) > level)
 
@@ -264,7 +254,7 @@ def read_path_figures(waves, vdd, words=(1, 0)):
     """The read path deck: BUSY to RWL, RWL to TRIP, TRIP to se and se to Q of its slowest read, each
     read's Q level checked against its word at the next BUSY rise or the end."""
     level = vdd / 2
-    starts = crossings(waves, "busy", level, 0.0)
+    starts = measures.rising_edges(waves, "busy", level, 0.0, None)
     if len(starts) != len(words):
         raise VoidFigure(f"{len(starts)} BUSY rises where the deck has {len(words)} reads")
     slowest = None
@@ -294,13 +284,13 @@ def replica_figures(waves, vdd):
     tm = crossing(waves, "tm", level, 0.0)
     awake = crossing(waves, "rst", level, 0.0, tm, rising=False)
     trips = {}
-    for busy in crossings(waves, "busy", level, 0.0, tm):
+    for busy in measures.rising_edges(waves, "busy", level, 0.0, tm):
         if busy < awake:
             raise VoidFigure("a read starts before the wake reset ends")
         restored(waves, busy, vdd)
         rwl = crossing(waves, "rwl", level, busy, tm)
         trips[trim_code(waves, rwl, level)] = (crossing(waves, "trip", level, rwl, tm) - rwl) * 1e9
-    rises = crossings(waves, "rwl", level, tm)
+    rises = measures.rising_edges(waves, "rwl", level, tm, None)
     if not rises:
         raise VoidFigure("the loop did not start")
     periods = {}

@@ -18,11 +18,11 @@ DIV_DELAY_NS = 0.2
 
 
 def osc_waves(periods_ns, start_delay_ns=0.0, program=programs.osc_codes, halving_at_code0=2,
-              window_ns=(12.5, 32.5), count_error=0, counting_at_end=False):
+              window_ns=(12.5, 32.5), count_error=0, counting_at_end=False, stuck=None):
     """The loop at each window's period (the last one's until the end), and the divider toggling 0.2 ns
     after every second wordline rise from the first rise after start_delay_ns (after every
     halving_at_code0-th rise at code 0). The counter's window is open over window_ns after TM, and Q
-    ends on its divided edges plus count_error."""
+    ends on its divided edges plus count_error, or stays at stuck throughout."""
     schedule = program()
     time = np.arange(0.0, schedule.end_ns * 1e-9 + STEP / 2, STEP)
     tm = np.where(time >= schedule.tm_ns * 1e-9, VDD, 0.0)
@@ -56,7 +56,10 @@ def osc_waves(periods_ns, start_delay_ns=0.0, program=programs.osc_codes, halvin
     columns = [time, np.zeros_like(time), tm, div, rwl, div, np.where(window, VDD, 0.0), counting]
     names = ["time", "clk", "tm", "div", "rwl", "cnt_div", "cnt_open", "cnt_counting"]
     for bit in range(16):
-        columns.append(np.where(settled, VDD * ((counted >> bit) & 1), 0.0))
+        if stuck is None:
+            columns.append(np.where(settled, VDD * ((counted >> bit) & 1), 0.0))
+        else:
+            columns.append(np.full_like(time, VDD * ((stuck >> bit) & 1)))
         names.append(f"q{bit}")
     return Waves(names, np.column_stack(columns))
 
@@ -139,6 +142,19 @@ def test_osc_counter_within_one_passes_and_two_off_voids():
     for error in (2, -2):
         with pytest.raises(VoidFigure):
             post.osc(osc_waves([2.4, 2.0], program=programs.osc, window_ns=(5.0, 60.0), count_error=error), VDD)
+
+
+def test_osc_counter_voids_a_q_that_never_counts():
+    # one divided edge in the window would pass within one against a Q held at 0
+    waves = osc_waves([2.4, 2.0], program=programs.osc, window_ns=(12.5, 22.0), stuck=0)
+    with pytest.raises(VoidFigure, match="counted nothing"):
+        post.osc(waves, VDD)
+
+
+def test_osc_counter_voids_a_q_that_is_not_cleared():
+    waves = osc_waves([2.4, 2.0], program=programs.osc, window_ns=(12.5, 32.5), stuck=2)
+    with pytest.raises(VoidFigure, match="not 0"):
+        post.osc(waves, VDD)
 
 
 def test_osc_counter_voids_a_count_still_running():

@@ -391,7 +391,8 @@ def pd_race_errors(waves, schedule, vdd, strobe_after_ns=2.75):
 
 def counted_window(waves, vdd, start):
     """Q at the end of the run as a count, and the counter's clock edges while its window was open.
-    The window must have opened and closed once after start, and counting must have stopped."""
+    The window must have opened and closed once after start, Q must read 0 as it opens and must have
+    counted at least one edge, and counting must have stopped, so a Q that never moves is no agreement."""
     level = vdd / 2
     opened = rising_edges(waves, "cnt_open", level, start, waves.end)
     closed = falling_edges(waves, "cnt_open", level, start, waves.end)
@@ -399,10 +400,15 @@ def counted_window(waves, vdd, start):
         raise VoidFigure(f"the counter's window opened {len(opened)} and closed {len(closed)} times")
     if waves.at("cnt_counting", waves.end) > LOW_FRACTION * vdd:
         raise VoidFigure("the counter was still counting at the end of the run")
+    cleared, unknown = word_at(waves, opened[0], vdd)
+    if cleared or unknown:
+        raise VoidFigure(f"Q read {cleared:#06x} with bits {unknown:#06x} unknown as the window opened, not 0")
     count, unknown = word_at(waves, waves.end, vdd)
     if unknown:
         raise VoidFigure(f"Q bits {unknown:#06x} sit between the logic levels at the end of the run")
     edges = rising_edges(waves, "cnt_div", level, opened[0], closed[0])
+    if not edges or not count:
+        raise VoidFigure(f"Q counted {count} over {len(edges)} divided edges: the window counted nothing")
     return count, len(edges)
 
 

@@ -5,7 +5,7 @@
 `endif
 
 // memory test patterns on the model at the shortest cycle: each edge comes exactly at the
-// previous write's DONE, or once the previous read's word is on Q and its DONE has passed
+// previous access's DONE, and each read's word is checked on Q just after its access time
 module tb_patterns;
 
   localparam real ReadDone = `BAGRBL_READ_DONE_NS;
@@ -15,7 +15,7 @@ module tb_patterns;
   // access at the default trim code, which the patterns use
   localparam real Access = `BAGRBL_CLK_TO_BUSY_NS + `BAGRBL_BUSY_TO_WL_NS + `BAGRBL_WL_TO_TRIP_NS_2
                            + `BAGRBL_TRIP_TO_SE_NS + `BAGRBL_SE_TO_Q_NS;
-  localparam real ReadCycle = ReadDone > Access + 2.0 * Setup ? ReadDone : Access + 2.0 * Setup;
+  localparam real Strobe = 0.1;
 
   logic clk = 1'b0;
   logic [3:0] a = '0;
@@ -38,35 +38,41 @@ module tb_patterns;
   );
 
   real next_edge;
-  bit read_pending = 1'b0;
-  logic [15:0] read_expected;
   int errors;
   int reads;
   int total_errors = 0;
 
-  // a read is checked just before the next edge, when its word must be on Q
-  task automatic settle_read();
-    if (read_pending) begin
-      reads++;
-      if (q !== read_expected) begin
-        errors++;
-        if (errors <= 5) $display("  read %h, expected %h, before the edge at %0.3f ns", q, read_expected, next_edge);
-      end
-      read_pending = 1'b0;
+  // a read's word is on Q from its access time until the next read's access time, which comes at
+  // least one READ_DONE later, so it is checked Strobe after its own access time; the checks wait
+  // in a queue, in the order of the reads
+  real check_at[$];
+  logic [15:0] check_word[$];
+  int queued = 0;
+
+  always begin
+    wait (queued > 0);
+    #(check_at[0] - $realtime);
+    reads++;
+    if (q !== check_word[0]) begin
+      errors++;
+      if (errors <= 5) $display("  read %h, expected %h, at %0.3f ns", q, check_word[0], $realtime);
     end
-  endtask
+    void'(check_at.pop_front());
+    void'(check_word.pop_front());
+    queued--;
+  end
+
+  real edge_at;
 
   task automatic access(input logic write, input logic [3:0] address, input logic [15:0] data);
-    real edge_at;
     #(next_edge - Setup - $realtime);
-    settle_read();
     we = write;
     a = address;
     d = data;
     #(Setup);
     clk = 1'b1;
     edge_at = $realtime;
-    next_edge = edge_at + (write ? WriteDone : ReadCycle);
+    next_edge = edge_at + (write ? WriteDone : ReadDone);
     #((next_edge - edge_at - Setup) / 2.0);
     clk = 1'b0;
   endtask
@@ -77,8 +83,9 @@ module tb_patterns;
 
   task automatic read_word(input logic [3:0] address, input logic [15:0] expected);
     access(1'b0, address, 16'h0000);
-    read_pending = 1'b1;
-    read_expected = expected;
+    check_at.push_back(edge_at + Access + Strobe);
+    check_word.push_back(expected);
+    queued++;
   endtask
 
   task automatic begin_pattern();
@@ -88,7 +95,7 @@ module tb_patterns;
 
   task automatic end_pattern(input string name);
     #(next_edge - Setup - $realtime);
-    settle_read();
+    wait (queued == 0);
     next_edge = $realtime + 5.0;
     $display("%s errors = %0d (%0d reads)", name, errors, reads);
     total_errors += errors;
