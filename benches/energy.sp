@@ -24,7 +24,7 @@ xb s_clk s_pd s_tm s_we s_trim0 s_trim1 s_a0 s_a1 s_a2 s_a3
 
 * klu: the same steps and access time as the default solver on the read bench (tt, 1.08 V, 0 C), 12% less CPU
 .option method=gear reltol=2e-3 klu
-.tran 50p 41n uic
+.tran 50p {tstop} uic
 .save v(clk) i(vvdd) i(vvdda) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 .control

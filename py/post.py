@@ -74,12 +74,10 @@ def trim(waves, vdd):
 
 def energy(waves, vdd):
     schedule = ends_with(waves, programs.energy())
-    half = schedule.period_ns / 2
-    start = (schedule.reads[0].clk_ns - half) * 1e-9
-    stop = (schedule.reads[-1].clk_ns + half) * 1e-9
+    start = (schedule.reads[0].clk_ns - schedule.period_ns / 2) * 1e-9
     if measures.function_errors_reads_only(waves, schedule, vdd):
         raise VoidFigure("a read of the energy bench returned wrong data")
-    joules = measures.energy(waves, [("ivdd", vdd), ("ivdda", vdd)], start, stop)
+    joules = measures.energy_to_end(waves, [("ivdd", vdd), ("ivdda", vdd)], start)
     return {"read_pj": joules / len(schedule.reads) * 1e12}
 
 

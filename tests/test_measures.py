@@ -189,6 +189,66 @@ def test_energy_known_answer():
     assert measures.energy(waves, [("i", 1.2)], 2e-9, 7e-9) == pytest.approx(1.2e-3 * 5e-9)
 
 
+READ_EDGES_NS = (18.5, 23.5, 28.5, 33.5)
+IDLE_A = 0.3e-6
+
+
+def access_current(end_ns, read_ns=4.0, last_read_ns=None, wake_until_ns=0.0):
+    """1 mA from each read edge for read_ns (the last for last_read_ns), 0.3 uA otherwise, and 1 mA of
+    wake current until wake_until_ns."""
+    time = grid(end_ns * 1e-9)
+    current = np.full_like(time, IDLE_A)
+    for edge in READ_EDGES_NS:
+        length = last_read_ns if edge == READ_EDGES_NS[-1] and last_read_ns is not None else read_ns
+        current[(time >= edge * 1e-9) & (time < (edge + length) * 1e-9)] = 1e-3
+    current[time < wake_until_ns * 1e-9] = 1e-3
+    return Waves(["time", "ivdd", "ivdda"], np.column_stack([time, current, np.full_like(time, IDLE_A)]))
+
+
+def test_energy_to_end_counts_the_last_read_whole():
+    waves = access_current(51.0)
+    start = 16e-9
+    total = measures.energy_to_end(waves, [("ivdd", VDD), ("ivdda", VDD)], start)
+    expected = 4 * 1e-3 * VDD * 4e-9 + 2 * IDLE_A * VDD * (51e-9 - start)
+    assert total == pytest.approx(expected, rel=1e-3)
+    # half a cycle after the last edge holds only 2.5 of the last read's 4 ns
+    assert measures.energy(waves, [("ivdd", VDD), ("ivdda", VDD)], start, 36e-9) < 0.93 * expected
+
+
+def test_energy_to_end_scales_with_the_supply():
+    waves = access_current(51.0)
+    low = measures.energy_to_end(waves, [("ivdd", 0.6), ("ivdda", 0.6)], 16e-9)
+    high = measures.energy_to_end(waves, [("ivdd", VDD), ("ivdda", VDD)], 16e-9)
+    assert high == pytest.approx(2 * low, rel=1e-6)
+
+
+def test_energy_to_end_voids_a_read_still_running_at_the_end():
+    waves = access_current(51.0, last_read_ns=16.5)
+    with pytest.raises(VoidFigure):
+        measures.energy_to_end(waves, [("ivdd", VDD), ("ivdda", VDD)], 16e-9)
+
+
+def test_energy_to_end_voids_a_wake_still_drawing_at_the_start():
+    waves = access_current(51.0, wake_until_ns=16.5)
+    with pytest.raises(VoidFigure):
+        measures.energy_to_end(waves, [("ivdd", VDD), ("ivdda", VDD)], 16e-9)
+
+
+def test_energy_to_end_voids_a_reversed_supply_current():
+    waves = access_current(51.0)
+    flipped = Waves(waves.names, np.column_stack([waves.time, -waves["ivdd"], -waves["ivdda"]]))
+    with pytest.raises(VoidFigure):
+        measures.energy_to_end(flipped, [("ivdd", VDD), ("ivdda", VDD)], 16e-9)
+
+
+def test_energy_to_end_voids_a_missing_supply_or_a_short_run():
+    waves = access_current(51.0)
+    with pytest.raises(VoidFigure):
+        measures.energy_to_end(waves, [("ivdd", VDD), ("ivddp", VDD)], 16e-9)
+    with pytest.raises(VoidFigure):
+        measures.energy_to_end(access_current(18.0), [("ivdd", VDD), ("ivdda", VDD)], 16e-9)
+
+
 def test_periods_known_answer():
     time = grid(50e-9)
     square = np.where((time % 4e-9) < 2e-9, VDD, 0.0)

@@ -188,3 +188,35 @@ def test_counter_clock_file(tmp_path):
             post.counter_clock_mhz(path)
     with pytest.raises(VoidFigure):
         post.counter_clock_mhz(tmp_path / "missing.tcl")
+
+
+def energy_waves(read_ns=4.0, flip_bit=None):
+    """The energy bench's reads, each drawing 1 mA at the supply for read_ns from its edge, with Q taking
+    each read's word 1 ns after its edge."""
+    schedule = programs.energy()
+    time = np.arange(0.0, (schedule.end_ns + 1.0) * 1e-9 + STEP / 2, STEP)
+    current = np.full_like(time, 0.3e-6)
+    q = np.zeros((16, len(time)))
+    for access in schedule.reads:
+        edge = access.clk_ns * 1e-9
+        current[(time >= edge) & (time < edge + read_ns * 1e-9)] = 1e-3
+        word = access.expected ^ (1 << flip_bit if flip_bit is not None else 0)
+        for bit in range(16):
+            q[bit] = np.where(time >= edge + 1e-9, VDD * ((word >> bit) & 1), q[bit])
+    names = ["time", "clk", "ivdd", "ivdda"] + [f"q{bit}" for bit in range(16)]
+    columns = [time, np.zeros_like(time), current, np.full_like(time, 0.3e-6)] + list(q)
+    return Waves(names, np.column_stack(columns))
+
+
+def test_energy_bench_counts_each_read_whole():
+    schedule = programs.energy()
+    start = schedule.reads[0].clk_ns - schedule.period_ns / 2
+    idle = 2 * 0.3e-6 * VDD * (schedule.end_ns + 1.0 - start) * 1e-9
+    expected_pj = (4 * 1e-3 * VDD * 4e-9 + idle) / 4 * 1e12
+    assert post.energy(energy_waves(), VDD)["read_pj"] == pytest.approx(expected_pj, rel=1e-3)
+    assert post.energy(energy_waves(read_ns=2.0), VDD)["read_pj"] == pytest.approx(expected_pj / 2, rel=0.01)
+
+
+def test_energy_bench_voids_wrong_data():
+    with pytest.raises(VoidFigure):
+        post.energy(energy_waves(flip_bit=7), VDD)

@@ -204,6 +204,29 @@ def energy(waves, supplies, start, stop):
     return total
 
 
+# quiet: the supplies draw less than this share of the mean power between start and the run's end
+QUIET_SHARE = 0.01
+QUIET_WINDOW = 2e-9
+
+
+def energy_to_end(waves, supplies, start, window=QUIET_WINDOW, share=QUIET_SHARE):
+    """Energy drawn from start to the end of the run, so that the last access is counted whole. Void
+    unless the supplies are quiet over a window just before start and over the run's last window."""
+    stop = waves.end
+    if stop - start < 2 * window:
+        raise VoidFigure(f"the run ends {(stop - start) * 1e9:.3g} ns after the energy window opens")
+    total = energy(waves, supplies, start, stop)
+    if total <= 0:
+        raise VoidFigure(f"the supplies delivered {total:.3g} J")
+    mean = total / (stop - start)
+    for label, begin in (("before the first access", start - window), ("at the end of the run", stop - window)):
+        power = energy(waves, supplies, begin, begin + window) / window
+        if power > share * mean:
+            raise VoidFigure(f"the supplies draw {power * 1e6:.3g} uW {label}, "
+                             f"over {share:.0%} of the mean {mean * 1e6:.3g} uW")
+    return total
+
+
 def peak_current(waves, name, start, stop):
     """Largest current drawn between start and stop."""
     mask = (waves.time >= start) & (waves.time <= stop)

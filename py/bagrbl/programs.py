@@ -76,17 +76,21 @@ def trim_split():
 
 
 ENERGY_WORDS = {1: 0x1234, 2: 0xEDCB, 13: 0x9A65, 14: 0x659A}
+# the last read's restore and Q edges run on past its cycle, and the supplies draw under 1 uW again
+# about 7 ns after its edge at tt
+ENERGY_TAIL_NS = 10.0
 
 
 def energy():
-    """Four reads of changing data; the energy of their four cycles is the figure."""
+    """Four reads of changing data, each counted whole: the energy runs from the first read's cycle until
+    the supplies have settled after the last."""
     program = Program(ACCESS_PERIOD_NS)
     for address, word in ENERGY_WORDS.items():
         program.preset(address, word)
     program.wake(WAKE_SETTLE_NS)
     for address in ENERGY_WORDS:
         program.read(address)
-    return program.finish()
+    return program.finish(tail_ns=ENERGY_TAIL_NS)
 
 
 WAKE_WORD = 0xA5C3
