@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pl is the gated line, next to the output; 1.5u so the three-high stack keeps the wordline rise} 160 60 0 0 0.2 0.2 {}
+T {stop_n next to the output, so a read's stop cuts nand off without the stack's charge; 1.5u so the three-high stack keeps the wordline rise} 160 60 0 0 0.2 0.2 {}
 T {fast fall of nand sets the wordline rise} 680 60 0 0 0.2 0.2 {}
 T {2.4u so a read's wordline falls within 0.1 ns of stop_n} 160 320 0 0 0.2 0.2 {}
 T {wordline rise 0.11 ns at ss into about 28 fF} 420 320 0 0 0.2 0.2 {}
@@ -18,7 +18,7 @@ C {iopin.sym} 0 -60 0 0 {name=p5 lab=VDDP}
 C {iopin.sym} 0 -40 0 0 {name=p6 lab=VSS}
 C {sym/nfet.sym} 200 0 0 0 {name=MN0 w=1.5u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=nand}
-C {lab_pin.sym} 180 0 0 0 {name=l2 lab=PL}
+C {lab_pin.sym} 180 0 0 0 {name=l2 lab=STOP_N}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=stack}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
 C {sym/nfet.sym} 460 0 0 0 {name=MN1 w=1.5u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
@@ -51,10 +51,10 @@ C {lab_pin.sym} 740 230 0 0 {name=l25 lab=WL}
 C {lab_pin.sym} 700 260 0 0 {name=l26 lab=CLAMP}
 C {lab_pin.sym} 740 290 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 740 260 0 0 {name=l28 lab=VSS}
-T {stop_n ends a read's wordline straight from the trip} 1240 60 0 0 0.2 0.2 {}
+T {pl is the gated line} 1240 60 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1240 0 0 0 {name=MN4 w=1.5u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l29 lab=stack2}
-C {lab_pin.sym} 1220 0 0 0 {name=l30 lab=STOP_N}
+C {lab_pin.sym} 1220 0 0 0 {name=l30 lab=PL}
 C {lab_pin.sym} 1260 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 1260 0 0 0 {name=l32 lab=VSS}
 T {1u: stop_n runs to 17 rows, so it is kept light; pulls nand up within about 50 ps} 1500 60 0 0 0.2 0.2 {}

@@ -349,3 +349,10 @@ and function benches, gave the cases below.
      - The check is 2.6 ns after the edge, between Q settling (about 2.2 ns at tt) and its clearing by
        test mode (about 3.1 ns).
      - ``benches/modes.sp``
+   * - 41
+     - The energy window closed half a cycle after the last read, before its restore, so 3.10 pJ a read
+       counted as 2.82 pJ.
+     - moderate
+     - Energy counted until the supplies settle. Data wordlines start one delay cell after the replica
+       wordline.
+     - ``benches/energy.sp``, ``benches/split.sp``

@@ -487,3 +487,84 @@ mend moved each read's next edge out to its access plus 0.4 ns, which gave 0 err
 patterns at the shortest cycle. The bench now keeps every edge at the previous access's DONE and checks
 each read's word 0.1 ns after its own access time, from a queue of pending checks, and all six patterns
 give 0 errors. The model was right; the bench sampled at the wrong time.
+
+Read energy cut off at the last read
+------------------------------------
+
+The energy bench integrated the supply current from half a cycle before the first read's edge to half a
+cycle after the last, which closed before the last read's restore and Q edges had ended. About 40% of one
+read was missing from the four-read mean, and read_energy passed at 2.818 pJ. The bench now runs 10 ns past
+the last read's cycle and integrates to the end of the run, and the figure is void unless the supplies are
+quiet over 2 ns before the first read and over the run's last 2 ns (under 1% of the mean power). On the
+circuit of a568eed it gave 3.098 pJ against the 3 pJ limit (``signoff sim signoff/bagrbl.toml energy
+--corner tt``, drawn core extracted, commit b75ddd2).
+
+Supply ammeters on each block of a scratch copy of that deck gave, per read: 0.95 pJ in the 16 columns
+(column 0's bitline restore 22 fJ and sense amplifier 35 fJ, so about 0.35 and 0.56 pJ for 16), 0.71 pJ in
+control (PRE_N 0.19 pJ, the dummy register and access latch 0.14 pJ, the register clock 0.10 pJ, the
+wordline enable 0.10 pJ), 0.46 pJ in the SE generator, 0.41 pJ drawn from VDD outside VDDP (Q drivers,
+always-on block, header), 0.26 pJ in the decoder (0.12 pJ of it the replica row), 0.17 pJ in the wordline
+stop and 0.14 pJ in the replica column. Each read took one bitline of every column from 1.30 V to 0.08 V.
+The data wordlines rose with the replica wordline, the stop's detector switched about 0.23 ns later, and
+the wordline reached half supply 0.23 ns after that (0.08 ns to STOP_N on its line to 17 row drivers,
+0.10 ns through the row NAND, whose STOP_N device sat at the foot of the stack, and 0.05 ns to the
+wordline). At 3.1 V/ns the bitline reached the rail before the wordline fell.
+
+Scratch copies of the same deck (tt, 1.2 V, drawn core extracted) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Read energy (pJ)
+     - Lowest data bitline (V)
+   * - None
+     - 3.099
+     - 0.08
+   * - Stop detector with a higher threshold (0.3/4 um to 1.2/2 um); its pull-up is weaker, so the stop comes later
+     - 3.127
+     - 0.03
+   * - Stop detector 2/1 um
+     - 3.166
+     - -0.02
+   * - Stop detector 1.2/8 um
+     - 3.110
+     - 0.08
+   * - Row driver's STOP_N pull-up 1 to 2 um
+     - 3.115
+     - 0.12
+   * - Stop NAND's pull-down 6 to 12 um
+     - 3.102
+     - 0.10
+   * - STOP_N device at the top of the row NAND's stack
+     - 3.043
+     - 0.15
+   * - The same, and the data rows' predecode enable behind two kit inverters
+     - 2.974
+     - 0.35
+   * - The same with four inverters
+     - 2.938
+     - 0.47
+   * - The same with one ``sg13g2_dlygate4sd1_1``
+     - 2.915
+     - 0.51
+   * - The same with one ``sg13g2_dlygate4sd2_1``
+     - 2.857
+     - 0.67
+   * - The same with one ``sg13g2_dlygate4sd3_1``
+     - 2.465
+     - 1.07, split 6 mV: the data wordline rose after the stop
+
+No change to the stop's detector or line shortened the stop by more than 30 ps. The committed circuit has
+the STOP_N device at the top of the row NAND's stack and the data rows' low predecoders enabled through one
+``sg13g2_dlygate4sd1_1``, so a read's data wordlines rise about 0.13 ns after the replica wordline and end
+on the same stop. The replica row keeps the undelayed enable, so the trip and se keep their timing. The
+replica row's RPL input now sits at the foot of its stack, which lengthened the test loop's period by about
+1.7% at ss, 1.08 V.
+
+Runs of the committed circuit with ``signoff sim`` (drawn core extracted) gave 2.914 pJ on the energy
+bench. The split with mismatch was 304 to 365 mV at sf (599 mV before), and at least 355 mV at ss, 377 mV
+at tt, 407 mV at ff and 452 mV at fs, with the lowest data bitline between 0.37 and 0.56 V. The access at
+ss, 1.08 V, 0 C was 3.541 ns (3.53 ns before), the loop's start-up there 18.61 ns (18.41 ns) and the
+model's error at ss 2.50% (2.35%). The modes bench, the function bench at ss, 1.08 V, 0 C and all 16
+pd_race runs gave 0 errors.

@@ -6,11 +6,13 @@ xinv1 A1_N A1 VDDP VSS sg13g2_inv_1
 xinv2 A2_N A2 VDDP VSS sg13g2_inv_1
 xinv3 A3_N A3 VDDP VSS sg13g2_inv_1
 
-* low predecode, gated by wlen
-xlow0 A0_N A1_N WLEN PL0 VDDP VSS pdec3
-xlow1 A0 A1_N WLEN PL1 VDDP VSS pdec3
-xlow2 A0_N A1 WLEN PL2 VDDP VSS pdec3
-xlow3 A0 A1 WLEN PL3 VDDP VSS pdec3
+* low predecode, gated by wlen one delay cell later than the replica row: the stop from rbl then ends a
+* read's data wordline about 0.13 ns after it rose, with its bitline near half supply instead of the rail
+xwlend WLEN_D WLEN VDDP VSS sg13g2_dlygate4sd1_1
+xlow0 A0_N A1_N WLEN_D PL0 VDDP VSS pdec3
+xlow1 A0 A1_N WLEN_D PL1 VDDP VSS pdec3
+xlow2 A0_N A1 WLEN_D PL2 VDDP VSS pdec3
+xlow3 A0 A1 WLEN_D PL3 VDDP VSS pdec3
 
 * high predecode
 xhigh0 A2_N A3_N PH0 VDDP VSS pdec2
