@@ -557,7 +557,7 @@ Scratch copies of the same deck (tt, 1.2 V, drawn core extracted) gave:
 
 No change to the stop's detector or line shortened the stop by more than 30 ps. The committed circuit has
 the STOP_N device at the top of the row NAND's stack and the data rows' low predecoders enabled through one
-``sg13g2_dlygate4sd1_1``, so a read's data wordlines rise about 0.13 ns after the replica wordline and end
+``sg13g2_dlygate4sd1_1``, so a read's data wordlines rise about 0.14 ns after the replica wordline and end
 on the same stop. The replica row keeps the undelayed enable, so the trip and se keep their timing. The
 replica row's RPL input now sits at the foot of its stack, which lengthened the test loop's period by about
 1.7% at ss, 1.08 V.

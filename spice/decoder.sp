@@ -6,8 +6,8 @@ xinv1 A1_N A1 VDDP VSS sg13g2_inv_1
 xinv2 A2_N A2 VDDP VSS sg13g2_inv_1
 xinv3 A3_N A3 VDDP VSS sg13g2_inv_1
 
-* low predecode, gated by wlen one delay cell later than the replica row: the stop from rbl then ends a
-* read's data wordline about 0.13 ns after it rose, with its bitline near half supply instead of the rail
+* low predecode, gated by wlen one delay cell (about 0.14 ns at tt) later than the replica row, so the
+* stop from rbl ends a read's data wordline with its bitline near half supply instead of the rail
 xwlend WLEN_D WLEN VDDP VSS sg13g2_dlygate4sd1_1
 xlow0 A0_N A1_N WLEN_D PL0 VDDP VSS pdec3
 xlow1 A0 A1_N WLEN_D PL1 VDDP VSS pdec3
