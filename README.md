@@ -214,11 +214,15 @@ of c0570f2 while its cell flips in 0.14 ns. The data wordlines now rise one dela
 shortens that time by the cell's delay. It was not measured again.
 
 A read's data wordlines are enabled through one kit delay cell (`sg13g2_dlygate4sd1_1`), so they rise
-about 0.14 ns after the replica wordline at tt (scratch run of the energy deck, circuit of 0416fb6), and
-every wordline ends two gates after RBL trips, with the STOP_N device next to the row NAND's output. The
-data bitlines therefore stop near half supply. Over the 50 split runs of the clean-clone run of 0416fb6
-the lowest data bitline of a read was 0.37 to 0.56 V and the smallest split at se 304 mV (sf, 1.08 V,
-85 C). The trip and se are timed by the replica row alone, which keeps the undelayed enable.
+about 0.14 ns after the replica wordline at tt (scratch run of the energy deck, circuit of 0416fb6, drawn
+core extracted), and every wordline ends two gates after RBL trips, with the STOP_N device next to the row
+NAND's output. The data bitlines therefore stop near half supply. Over the 50 split runs of the
+clean-clone run of 0416fb6 the lowest data bitline of a read was 0.37 to 0.56 V and the smallest split at
+se 304 mV (sf, 1.08 V, 85 C). The trip and se are timed by the replica row alone, which keeps the
+undelayed enable. Without mismatch the trim bench at sf, 1.08 V, 85 C gave 251, 312, 392 and 479 mV at
+codes 0 to 3 (`signoff sim signoff/bagrbl.toml trim --corner sf`, circuit of 0416fb6, drawn core
+extracted). The trim bench was not run at the other corners, and no code but the default was run with
+mismatch.
 
 The drawn core passes DRC, LVS and extraction in `signoff/core.toml`, with one row on each drawn block and a
 planted layout fault (`tests/faults/sense_input_width.patch`, caught by LVS). The crossings of the block
@@ -286,7 +290,7 @@ parallel on an eight-core machine, so each is slower than alone), from the clean
 | faults | 2 | | 4.7 wall | the se wire fault reruns model at five corners, the counter fault reruns logic |
 | signoff/core.toml | whole | 15 s wall | | DRC, LVS, extraction, four block rows, one fault |
 | osc_codes | not in sign-off | 9 to 11 (ss, tt, ff, three at a time, circuit of 7401cde, before the counter) | | test-mode entry at code 3, then every code in turn |
-| trim | not in sign-off | not run on this tree | | split at each code |
+| trim | not in sign-off | 3.0 (sf, 1.08 V, 85 C alone, circuit of 0416fb6) | | split at each code |
 
 The minutes in all are the summed wall times of the single-threaded run folders, each with a core of its
 own, so they stand close to CPU minutes; the model's come from the CPU time that its bench prints. In all,
