@@ -356,3 +356,9 @@ and function benches, gave the cases below.
      - Energy counted until the supplies settle. Data wordlines start one delay cell after the replica
        wordline.
      - ``benches/energy.sp``, ``benches/split.sp``
+   * - 42
+     - README gave no input hold, no rule for edges during the wake reset and no Q load, and called Q a
+       valid count while the window was open.
+     - minor
+     - README and the model's notes state them.
+     - README, ``model/README.md``

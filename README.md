@@ -35,17 +35,22 @@ precharge and sense amplifier) is also drawn in Magic from `layout/core.tcl`, de
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | A rising edge starts an access. Ignored while asleep, in test mode, after test mode until RBL has recovered, while an access is busy, and until it has been low once after a wake. The shortest cycle is 5.5 ns. In test mode it is the counter's window clock, with a period of at least 5.0 ns. |
-| A[3:0] | in | Word address, captured at CLK. In test mode it sets the counter's window to 2^A clock cycles. |
-| D[15:0] | in | Write data, captured at CLK. The data registers are clocked only on writes. |
-| WE | in | 1 writes D, 0 reads. Captured at CLK. |
-| PD | in | 1 powers the periphery down once no access is in flight. It must be 1 while VDD ramps up. |
+| CLK | in | A rising edge starts an access. Ignored while asleep, in test mode, after test mode until RBL has recovered, while an access is busy, and until it has been low once after a wake. Edges during the wake reset, up to about 9 ns after PD falls, are ignored, and a write there is lost. The shortest cycle is 5.5 ns. In test mode it is the counter's window clock, with a period of at least 5.0 ns. |
+| A[3:0] | in | Word address, captured at CLK. Must be stable from the falling CLK edge before the rising edge that takes it until CLK falls again. In test mode it sets the counter's window to 2^A clock cycles. |
+| D[15:0] | in | Write data, captured at CLK. The data registers are clocked only on writes. Must be stable from the falling CLK edge before the rising edge that takes it until CLK falls again. |
+| WE | in | 1 writes D, 0 reads. Captured at CLK. Must be stable from the falling CLK edge before the rising edge that takes it until CLK falls again. |
+| PD | in | 1 powers the periphery down once no access is in flight. It must be 1 while VDD ramps up. After PD falls, the first access is taken on the first rising CLK edge after the wake reset, about 9 ns later (CLK row). |
 | TRIM[1:0] | in | Replica load code. Code 0 is the lightest; the default is 2. It may change while the macro is idle or in test mode. |
 | TM | in | 1 selects test mode once idle; the replica ring runs and its divided frequency is counted. |
 | Q[15:0] | out | Data of the last read, held through writes; the count in test mode; 0 while asleep and after test mode until the next read. |
 | VDD | supply | Always-on control and the header's source. |
 | VDDA | supply | The array cells alone; tied to VDD on the chip. |
 | VSS | ground | Common ground. |
+
+The wake reset ended about 8.7 ns after PD fell at ss, 1.08 V, 85 C (wake bench through `signoff sim` on
+the circuit of 014b1ec, drawn core extracted). In the wake bench of the clean-clone run of 0416fb6
+(1.08 V, every corner at 0 and 85 C) no run took the rising CLK edge 6 ns after PD fell, and every run
+took the one at 9 ns (read from the wake figures under Results).
 
 ## Test mode and the counter
 
@@ -64,7 +69,8 @@ follows.
 The window opens on the third rising CLK edge after test mode starts, or two edges after the divided
 loop's first edge if that is later, and lasts exactly 2^A CLK cycles. Every rising edge of the divided
 loop inside the window is counted, to within one because of the synchronisers, so the loop frequency is
-4 · count / (2^A · T_CLK). The count grows on Q while the window is open and is held until TM falls. It
+4 · count / (2^A · T_CLK). While the window is open Q is not a valid count, since each four-bit carry
+arrives one divided period late. It is final at the read time above and is held until TM falls. It
 saturates at 65535, and a count of 65535 means that the window was too long for the code. The divided
 frequency is at most 165.3 MHz (ff, 1.32 V, 0 C, code 0, osc in the clean-clone run of 0416fb6, drawn core
 extracted), so 2^A · T_CLK must stay below about 396 us; with a 10 MHz tester clock A may be at most 11. The
@@ -128,7 +134,8 @@ schematic (leaf cells netlisted from xschem, SPICE levels above them, estimated 
 `signoff` reports the macro's rows as met on the schematic. The model, logic and flow rows come from
 command benches whose figures signoff takes as printed. Every figure in the table below comes from the
 clean-clone `.ci/run` of commit 0416fb6 on 2026-12-26, which ended SIGNOFF OPEN with every row met but
-signature_fit, whose fit is not built yet.
+signature_fit, whose fit is not built yet. Every macro bench loads each Q with 20 fF and one sg13g2_inv_2
+input.
 
 | Row | Limit | Figure | Case | Status |
 |---|---|---|---|---|

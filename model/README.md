@@ -28,10 +28,10 @@ holds typical values set by hand; `make model-params` replaces them with values 
 ## Behaviour
 
 A rising CLK starts an access when the macro is awake, idle, out of test mode and PD and TM are both 0.
-A, D, WE and TRIM are captured at the edge. A write stores D at once and leaves Q as it was. A read puts
-the addressed word on Q one access time after the edge. The access ends READ_DONE or WRITE_DONE after the
-edge, and every edge before that is ignored. An edge at exactly the end of an access, or of the wake reset,
-is taken.
+A, D, WE and TRIM are captured at the edge. The model does not check the hold of A, D and WE. A write
+stores D at once and leaves Q as it was. A read puts the addressed word on Q one access time after the
+edge. The access ends READ_DONE or WRITE_DONE after the edge, and every edge before that is ignored. An
+edge at exactly the end of an access, or of the wake reset, is taken.
 
 PD is taken only while idle, so an access in flight completes first. From then on CLK and TM are
 ignored, and SLEEP_NS later the periphery is off and Q is 0. The array keeps its data. When PD falls, the
