@@ -39,7 +39,7 @@ precharge and sense amplifier) is also drawn in Magic from `layout/core.tcl`, de
 | A[3:0] | in | Word address, captured at CLK. Must be stable from the falling CLK edge before the rising edge that takes it until CLK falls again. In test mode it sets the counter's window to 2^A clock cycles. |
 | D[15:0] | in | Write data, captured at CLK. The data registers are clocked only on writes. Must be stable from the falling CLK edge before the rising edge that takes it until CLK falls again. |
 | WE | in | 1 writes D, 0 reads. Captured at CLK. Must be stable from the falling CLK edge before the rising edge that takes it until CLK falls again. |
-| PD | in | 1 powers the periphery down once no access is in flight. It must be 1 while VDD ramps up. After PD falls, the first access is taken on the first rising CLK edge after the wake reset, about 9 ns later (CLK row). |
+| PD | in | 1 powers the periphery down once no access is in flight. It must be 1 while VDD ramps up. After PD falls, the first access is taken on the first rising CLK edge after the wake reset, which lasts up to about 9 ns (CLK row). |
 | TRIM[1:0] | in | Replica load code. Code 0 is the lightest; the default is 2. It may change while the macro is idle or in test mode. |
 | TM | in | 1 selects test mode once idle; the replica ring runs and its divided frequency is counted. |
 | Q[15:0] | out | Data of the last read, held through writes; the count in test mode; 0 while asleep and after test mode until the next read. |
@@ -48,9 +48,10 @@ precharge and sense amplifier) is also drawn in Magic from `layout/core.tcl`, de
 | VSS | ground | Common ground. |
 
 The wake reset ended about 8.7 ns after PD fell at ss, 1.08 V, 85 C (wake bench through `signoff sim` on
-the circuit of 014b1ec, drawn core extracted). In the wake bench of the clean-clone run of 0416fb6
-(1.08 V, every corner at 0 and 85 C) no run took the rising CLK edge 6 ns after PD fell, and every run
-took the one at 9 ns (read from the wake figures under Results).
+the circuit of 014b1ec, drawn core extracted). The wake bench clocks rising edges 3, 6, 9 and 12 ns after
+PD falls. In the saved Q waveforms of its 10 runs in the clean-clone run of eee9c68 (1.08 V, every corner
+at 0 and 85 C, circuit of 0416fb6, drawn core extracted), no Q bit rose before 11.18 ns, so no run read on
+the edge at 6 ns, and the first Q bit rose 2.2 to 3.6 ns after the edge at 9 ns.
 
 ## Test mode and the counter
 
@@ -178,9 +179,9 @@ its block decks take VDDP from the bench's source while the macro's droops throu
 1.066 V at se in a scratch read at ss, 1.08 V, 0 C, circuit of 5877c73, drawn core extracted).
 
 The wake bench's CLK edges come 3, 6, 9 and 12 ns after the release, so wake figures of 11.24 to 12.69 ns
-put every wake on the third edge (read from the figures, not from the waveforms). In the run of d3cdc68,
-with the kit's flops as address and data registers, the wake at ss, 85 C took the fourth and read
-15.5 ns.
+put every wake on the third edge (read from the figures; the Q waveforms of the eee9c68 run, under Pins,
+show the same). In the run of d3cdc68, with the kit's flops as address and data registers, the wake at
+ss, 85 C took the fourth and read 15.5 ns.
 
 Other figures (drawn core unless marked):
 
@@ -307,7 +308,9 @@ rows, 284 s for the faults), and ended SIGNOFF OPEN. The osc runs start after th
 started 51 minutes after the first run and the last 67 minutes after it, so they finish last. The run of
 db3135c, on the same machine, had needed 745 minutes and 100 minutes wall, with every macro bench 10 to
 20% slower a run. Whether the shorter bitline swing or the machine accounts for the difference was not
-examined.
+examined. The clean-clone run of eee9c68, whose circuits and benches are those of 0416fb6 (only documents
+changed), took 95 minutes wall on the same machine (`signoff run signoff/bagrbl.toml` 5671 s: 5362 s for
+the rows, 308 s for the faults), so two runs of the same circuits here differed by about 10%.
 
 The 21 function runs of 64 accesses each are the locked rows' own, so a run's time is what is left to work
 on. It was measured on the function deck of 12e48d1's circuit at ff, 1.32 V, 85 C, drawn core extracted
